@@ -1,0 +1,75 @@
+.subckt korrmac_ota vdd vss inp inn out vbp vbpc vbnc vbn
+
+* tail, I0 = 40 uA
+xtail1 common vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail2 common vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail3 common vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail4 common vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* input pair in its own well on the common source
+xinp1 fold_left inp common common sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xinp2 fold_left inp common common sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xinp3 fold_left inp common common sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xinp4 fold_left inp common common sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xinn1 fold_right inn common common sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xinn2 fold_right inn common common sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xinn3 fold_right inn common common sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xinn4 fold_right inn common common sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+
+* folding sinks, I0/2 + I2 = 30 uA each
+xsinkl1 fold_left vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsinkl2 fold_left vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsinkl3 fold_left vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsinkr1 fold_right vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsinkr2 fold_right vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsinkr3 fold_right vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* nmos cascodes, I2 = 10 uA
+xcascnl1 diode vbnc fold_left vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xcascnl2 diode vbnc fold_left vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xcascnr1 out vbnc fold_right vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xcascnr2 out vbnc fold_right vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* wide-swing output mirror, gates on the diode node
+xmirrorl1 mirror_left diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmirrorl2 mirror_left diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmirrorr1 mirror_right diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmirrorr2 mirror_right diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+
+* pmos cascodes
+xcascpl1 diode vbpc mirror_left vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58
+xcascpl2 diode vbpc mirror_left vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58
+xcascpr1 out vbpc mirror_right vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58
+xcascpr2 out vbpc mirror_right vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58
+
+* load, 28 units of 100 fF
+xload1 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload2 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload3 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload4 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload5 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload6 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload7 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload8 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload9 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload10 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload11 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload12 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload13 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload14 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload15 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload16 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload17 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload18 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload19 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload20 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload21 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload22 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload23 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload24 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload25 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload26 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload27 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload28 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+.ends korrmac_ota

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reviewers who had only the specification and the plan. Every finding below led to a fix in the plan, and each has a bench or a run that shows the fix holds. A finding whose test is not built yet stands in the pending list of the sign-off configuration under the name given here.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A common mode of 0.5 V at the pfet_01v8 pair drives the tail into triode at ss_n40C_1v62, and I0 falls from 40 uA to under 10 uA.
+     - blocker
+     - The integrator is referred to ground. The OTA's non-inverting input, the top plates and the summing-node reset are vss, and Cf is reset passively between vss and vcm while vint is parked on vcm.
+     - ``ota_ac.tail_headroom_v`` at every corner (row ``tail_headroom``), beside ``ota_ac.gain_db``
+   * - R2
+     - A pfet_01v8 output mirror leaves its diode node near 0.15 V at ss_n40C_1v62, under what the left cascode and sink need.
+     - blocker
+     - Mirror and PMOS cascodes in pfet_01v8_lvt, diode node at least Vdsat,sink + Vdsat,casc + 0.1 V.
+     - ``ota_ac.casc_margin_v`` and ``ota_ac.sink_margin_v`` at every corner, and the offset bench without mismatch (``offset.vos_mv``, row ``ota_systematic_offset``)
+   * - R3
+     - Top plates and input gates released on one edge at the end of p2 put code- and input-dependent charge on Cf, 7 to 10 mV over a frame of code -7.
+     - major
+     - p2e falls 10 ns before p2 and drives the top-plate-to-summing-node switch.
+     - ``frame.sign_skew_mv``, the difference of the errors of the +7 and -7 full-scale frames, at every corner (row ``sign_skew``)
+   * - R4
+     - StrongARM kickback dips vth behind its 10 kOhm source by more than 0.1 V during a decision.
+     - major
+     - 1 pF of MIM on vth inside the cell.
+     - ``latch.trip_mv`` at every corner with vth behind 10 kOhm (row ``latch_trip``), and ``patterns.wake_errors`` with frames 15 mV either side of vth
+   * - R5
+     - The gate between Cf and vint sits inside the loop and reaches about 60 kOhm at vint near 0.95 V at ss_n40C_1v62, costing more than 25 degrees.
+     - major
+     - The cfo gate is sized for at most 5 kOhm over 0.4 to 1.2 V at that corner (3.4 kOhm simulated).
+     - ``loop.pm_deg``, worst of the hold and transfer configurations with vint from 0.4 to 1.2 V in 50 mV steps, at every corner
+   * - R6
+     - At ss_125C_1v62 the output stacks at gm/ID of about 7 need more than 0.4 V, so the output leaves saturation within vcm +- 0.4 V.
+     - major
+     - Sinks and mirror at higher gm/ID (see S4), and the swing held at ss_125C_1v62 as well.
+     - ``swing.gain_db`` at ss_125C_1v62 (row ``output_swing_hot``) and ``frame.error_mv`` there
+   * - R7
+     - The reset step moved vint by up to 0.78 V and the top plates kicked a mid-rail reference by 140 fC.
+     - minor
+     - Closed by the fix of R1.
+     - ``frame.restart_spread_mv``, the restart levels before p2 of slot 0 after reset, after the +0.4 V frame and after the -0.4 V frame (row ``restart_spread``)
+   * - R8
+     - The finite-gain term was taken about the wrong level.
+     - minor
+     - With the reset to vcm the term is about 1 V over the gain, 0.25 mV at 72 dB.
+     - The model's gain term against ``frame.error_mv`` at ss_125C_1v62 (pending ``model``)
+   * - R9
+     - The noise basis assumed low-gm sinks, while the sinks carry I0/2 + I2 and their flicker noise dominates.
+     - minor
+     - The sinks get the area.
+     - ``noise.vn_uvrms`` at tt with the largest device contributions printed
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - At I2 = 20 uA the lvt mirror needed about 135 um^2 a device for its offset term, which put its pole near 28 MHz and left about 62 degrees in hold.
+     - major
+     - I2 = I0/4 = 10 uA, so the mirror meets its term with about 35 um^2 and its pole sits near 45 MHz.
+     - ``offset.pair_term_mv``, ``offset.sink_term_mv`` and ``offset.mirror_term_mv`` at tt, ``loop.pm_deg`` at ss_n40C_1v62, and the loop at the ss low-cap and ff_n40C_1v98 crossings (pending ``crossings``)
+   * - S2
+     - The summing node floated through the reset, so vint restarted tens of mV off after power-up or an overloaded frame.
+     - major
+     - The summing node is tied to vss through cfs during the reset and while rst_n is low, and is released alone at p1e.
+     - ``startup.settle_us`` at every corner, from the supply ramp and from vint forced to 0 V before rst_n rises
+   * - S3
+     - Opening the cfo gate and cfs on one edge carried charge of the last frame into the next.
+     - major
+     - The reset order of the plan, with every break before its make in korrmac_drive.
+     - ``frame.restart_spread_mv`` at every corner (row ``restart_spread``), and the model's difference on the same frames (pending ``model``)
+   * - S4
+     - Both output stacks needed more than 0.35 V at 125 C at gm/ID of about 10.
+     - minor
+     - Sinks at gm/ID of about 13, cascodes at 18 or more, mirror at about 12.
+     - ``swing.gain_db`` at ss_125C_1v62 (row ``output_swing_hot``), the sf 125 C crossing (pending ``crossings``), and ``frame.error_mv`` at ss_125C_1v62
+
+Cases from a later reading of the plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The latch's random offset had no budget. A 2 um by 0.15 um lvt pair has a sigma of about 8.7 mV, so a frame 15 mV from vth is decided wrongly about once in 17.
+     - major
+     - A latch offset budget of 3 mV sigma, met by the area of the input pair.
+     - ``latch.trip_mv`` over 40 mismatch seeds at tt (row ``latch_offset``)
+   * - L2
+     - The release of rst_n had no timing, so the user and the cell could count different slots as slot 0.
+     - major
+     - Slot 0 is the slot of the first p1 rise after rst_n rises, and rst_n must rise while p1 is low, at least 20 ns before that edge.
+     - The frame bench releases rst_n 50 ns before a p1 rise. Releases across the slot are a case of the logic bench (pending ``logic_bench``)

@@ -27,3 +27,7 @@ xdut vdd 0 iref vin vcm vth p1 p1e p2 p2e rst_n sgn mag2 mag1 mag0 wake vint kor
 * loads
 cvint vint 0 50f
 xwake wake 0 0 vdd vdd wake_load sky130_fd_sc_hd__buf_2
+
+* control logic in Icarus
+.model korrmac_ctrl_logic d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/rtl/korrmac_ctrl.vvp"] delay=1p

@@ -33,19 +33,43 @@ if rest1 > 1e29 or rest2 > 1e29
   quit 1
 end
 
-* last excursion beyond 0.5 mV in each window, from the ramp end or its rst_n release
-let dev1 = abs(v(vint) - rest1)
-let dev2 = abs(v(vint) - rest2)
-let last1 = -1
-let last2 = -1
-meas tran last1 when dev1=0.5m fall=last from=1u to=9.9u
-meas tran last2 when dev2=0.5m fall=last from=11u to=18.9u
-if last1 < 0 or last2 < 0
+* settling, judged on vint at the end of each slot's p2, where the array
+* samples it: the switching spikes inside a slot are not rest-level errors
+let settle1 = -1
+let settle2 = -1
+let slot = 1
+while slot <= 18
+  let t = slot * 1u + 0.9u
+  let sample = 1e30
+  meas tran sample find v(vint) at=$&t
+  if sample > 1e29
+    echo "error: slot-end sample measure failed"
+    quit 1
+  end
+  if slot <= 9
+    if abs(sample - rest1) > 0.5m
+      let settle1 = -1
+    else
+      if settle1 < 0
+        let settle1 = (t - 1u) * 1e6
+      end
+    end
+  end
+  if slot >= 10
+    if abs(sample - rest2) > 0.5m
+      let settle2 = -1
+    else
+      if settle2 < 0
+        let settle2 = (t - 10u) * 1e6
+      end
+    end
+  end
+  let slot = slot + 1
+end
+if settle1 < 0 or settle2 < 0
   echo "error: settling measure failed"
   quit 1
 end
-let settle1 = (last1 - 1u) * 1e6
-let settle2 = (last2 - 11u + 1u) * 1e6
 let settle = settle1
 if settle2 > settle1
   let settle = settle2

@@ -1,13 +1,13 @@
 .subckt korrmac_ota vdd vss inp inn out vbp vbpc vbnc vbn
 
 * tail, I0 = 40 uA
-xtail1 common vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail1 common vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ L = 2 for output resistance, gm/ID near 10 leaves 0.37 V of tail headroom at ss_n40C_1v62
 xtail2 common vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtail3 common vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtail4 common vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * input pair in its own well on the common source
-xinp1 fold_left inp common common sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+xinp1 fold_left inp common common sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ 70 um2 a side for a 1.0 mV pair term, L = 0.5 for gm/ID near 17
 xinp2 fold_left inp common common sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 xinp3 fold_left inp common common sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 xinp4 fold_left inp common common sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
@@ -17,7 +17,7 @@ xinn3 fold_right inn common common sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 a
 xinn4 fold_right inn common common sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
 * folding sinks, I0/2 + I2 = 30 uA each
-xsinkl1 fold_left vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsinkl1 fold_left vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 135 um2 a side, flicker noise and a 0.5 mV scaled term, gm/ID near 14 for swing
 xsinkl2 fold_left vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xsinkl3 fold_left vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xsinkr1 fold_right vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
@@ -25,25 +25,25 @@ xsinkr2 fold_right vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 
 xsinkr3 fold_right vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * nmos cascodes, I2 = 10 uA
-xcascnl1 diode vbnc fold_left vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xcascnl1 diode vbnc fold_left vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID near 21 so the stack needs little room, L = 1.5 for gain
 xcascnl2 diode vbnc fold_left vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xcascnr1 out vbnc fold_right vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xcascnr2 out vbnc fold_right vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * wide-swing output mirror, gates on the diode node
-xmirrorl1 mirror_left diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmirrorl1 mirror_left diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ lvt for a diode node of 0.84 V at ss_n40C_1v62, 54 um2 for a 0.7 mV scaled term
 xmirrorl2 mirror_left diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xmirrorr1 mirror_right diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xmirrorr2 mirror_right diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * pmos cascodes
-xcascpl1 diode vbpc mirror_left vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58
+xcascpl1 diode vbpc mirror_left vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ lvt, wide for a low Vdsat at the top of the swing, L = 2 for gain
 xcascpl2 diode vbpc mirror_left vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58
 xcascpr1 out vbpc mirror_right vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58
 xcascpr2 out vbpc mirror_right vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58
 
-* load, 28 units of 100 fF
-xload1 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* load, 40 units of 100 fF
+xload1 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ CL = 4.0 pF puts the hold crossover low enough for 65 deg at ff_125C_1v98
 xload2 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xload3 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xload4 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -71,5 +71,17 @@ xload25 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xload26 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xload27 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xload28 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload29 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload30 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload31 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload32 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload33 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload34 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload35 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload36 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload37 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload38 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload39 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload40 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 .ends korrmac_ota

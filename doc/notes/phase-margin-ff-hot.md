@@ -1,0 +1,15 @@
+# Integrator phase margin under 60 deg at ff_125C_1v98
+
+## Seen
+
+With CL = 2.8 pF the `loop` deck (schematic) gave 58.0 deg at ff_125C_1v98, worst in the hold configuration with vint = 1.2 V, against 65.1 deg at tt_027C_1v80, 63.4 deg at ss_n40C_1v62 and 66.6 deg at ss_125C_1v62. The integrator phase margin row asks for 60 deg at every corner.
+
+## Cause
+
+At ff_125C_1v98 the left pmos cascode runs out of room (see `lvt-mirror-headroom-hot.md`), which lowers the mirror pole, and the unity-gain frequency of the hold loop was 13.2 MHz, so the nondominant poles took 32 deg.
+
+## Fix
+
+CL was raised to 40 units of 100 fF (4.0 pF). Runs of the `loop` deck at ff_125C_1v98 with 32, 34 and 36 units gave 60.9, 62.1 and 63.3 deg. With 40 units the deck gives 65.4 deg at ff_125C_1v98, 70.3 at ss_n40C_1v62, 71.7 at tt_027C_1v80 and 73.0 at ss_125C_1v62, which meets the plan's design target of 65 deg before extraction.
+
+The slew rate in the `swing` deck fell from 4.1 to 3.2 V/us at ss_n40C_1v62, below the plan's 5 V/us target, which has no limit. The largest step that the OTA makes is 50 mV per tap, which now takes about 16 ns of the 440 ns of p2e.

@@ -11,73 +11,85 @@ vsgn sgn_source 0 0
 vmag0 mag0_source 0 {vdd}
 vmag1 mag1_source 0 {vdd}
 vmag2 mag2_source 0 {vdd}
-vrst rst_source 0 pwl(0 0 2000n 0 2002n {vdd} 10000n {vdd} 10002n 0 11000n 0 11002n {vdd})
+vrst rst_source 0 pwl(0 0 2000n 0 2002n {vdd} 18000n {vdd} 18002n 0 19000n 0 19002n {vdd})
 
 * second start: rst_n falls again and vint is pulled to 0 V before it rises
 sforce vint 0 force 0 sforce_model
-vforce force 0 pwl(0 0 10100n 0 10102n 1 10900n 1 10902n 0)
+vforce force 0 pwl(0 0 18100n 0 18102n 1 18900n 1 18902n 0)
 .model sforce_model sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 .control
 set num_threads=1
 save vint
-tran 0.5n 19u
+tran 0.5n 27u
 
-* rest levels near the end of each frame, before the next reset
-let rest1 = 1e30
-let rest2 = 1e30
-meas tran rest1 find v(vint) at=9.9u
-meas tran rest2 find v(vint) at=18.9u
-if rest1 > 1e29 or rest2 > 1e29
-  echo "error: rest level measure failed"
-  quit 1
-end
-
-* settling, judged on vint at the end of each slot's p2, where the array
-* samples it: the switching spikes inside a slot are not rest-level errors
-let settle1 = -1
-let settle2 = -1
-let slot = 1
-while slot <= 18
-  let t = slot * 1u + 0.9u
-  let sample = 1e30
-  meas tran sample find v(vint) at=$&t
-  if sample > 1e29
+* Each slot-end sample of the first frame after a start is compared with the
+* same slot of the second frame after power-up, which is the steady one. The
+* charge that every tap injects makes vint drift within a frame, so a single
+* rest level would count that drift as settling.
+let first = 1e30
+let floor = 1e30
+let slot = 0
+let worst_first = 0
+let worst_floor = 0
+while slot < 8
+  let t_first = (2 + slot) * 1u + 0.9u
+  let t_steady = t_first + 8u
+  let t_floor = t_first + 17u
+  let v_first = 1e30
+  let v_steady = 1e30
+  let v_floor = 1e30
+  meas tran v_first find v(vint) at=$&t_first
+  meas tran v_steady find v(vint) at=$&t_steady
+  meas tran v_floor find v(vint) at=$&t_floor
+  if v_first > 1e29 or v_steady > 1e29 or v_floor > 1e29
     echo "error: slot-end sample measure failed"
     quit 1
   end
-  if slot <= 9
-    if abs(sample - rest1) > 0.5m
-      let settle1 = -1
-    else
-      if settle1 < 0
-        let settle1 = (t - 1u) * 1e6
-      end
+  if abs(v_first - v_steady) > 0.5m
+    let first = 1e30
+  else
+    if first > 1e29
+      let first = t_first
     end
   end
-  if slot >= 10
-    if abs(sample - rest2) > 0.5m
-      let settle2 = -1
-    else
-      if settle2 < 0
-        let settle2 = (t - 10u) * 1e6
-      end
+  if abs(v_floor - v_steady) > 0.5m
+    let floor = 1e30
+  else
+    if floor > 1e29
+      let floor = t_floor
     end
+  end
+  if abs(v_first - v_steady) > worst_first
+    let worst_first = abs(v_first - v_steady)
+  end
+  if abs(v_floor - v_steady) > worst_floor
+    let worst_floor = abs(v_floor - v_steady)
   end
   let slot = slot + 1
 end
-if settle1 < 0 or settle2 < 0
-  echo "error: settling measure failed"
-  quit 1
+
+* a start that never matches counts from the end of the steady frame
+if first > 1e29
+  let first = 17.9u
 end
+if floor > 1e29
+  let floor = 26.9u
+end
+
+* times from the ramp end, and from one slot before the second release
+let settle1 = (first - 1u) * 1e6
+let settle2 = (floor - 18u) * 1e6
 let settle = settle1
 if settle2 > settle1
   let settle = settle2
 end
-let rest_shift = abs(rest2 - rest1) * 1e3
+let first_mv = worst_first * 1e3
+let floor_mv = worst_floor * 1e3
 echo "settle_us = $&settle"
 echo "settle_ramp_us = $&settle1"
 echo "settle_floor_us = $&settle2"
-echo "rest_shift_mv = $&rest_shift"
+echo "ramp_worst_mv = $&first_mv"
+echo "floor_worst_mv = $&floor_mv"
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reviewers who had only the specification and the plan. Every finding below led to a fix in the plan, and each has a bench or a run that shows the fix holds. A finding whose test is not built yet stands in the pending list of the sign-off configuration under the name given here.
+The plan was reviewed against the specification before design work began, and reviewed again after its fixes. Every finding below led to a fix in the plan, and each has a bench or a run that shows whether the fix holds. Rows named here are rows of the sign-off configuration. A row that is not met, and a test that is not built yet, stand in the pending list under the name given here.
 
 First round
 -----------
@@ -107,12 +107,12 @@ Cases from a later reading of the plan
      - Fix
      - Test or run
    * - L1
-     - The latch's random offset had no budget. A 2 um by 0.15 um lvt pair has a sigma of about 8.7 mV, so a frame 15 mV from vth is decided wrongly about once in 17.
+     - The latch's random offset had no budget. A usual input pair of 2 um by 0.15 um has an offset sigma of about 8.7 mV, so a frame 15 mV from vth would be decided wrongly about once in 17.
      - major
-     - A latch offset budget of 3 mV sigma, met by the area of the input pair.
+     - A latch offset budget of 3 mV sigma. The nfet_01v8_lvt pair is 10 um by 1 um, 2.4 mV sigma by its area.
      - ``latch.trip_mv`` over 40 mismatch seeds at tt (row ``latch_offset``)
    * - L2
      - The release of rst_n had no timing, so the user and the cell could count different slots as slot 0.
      - major
      - Slot 0 is the slot of the first p1 rise after rst_n rises, and rst_n must rise while p1 is low, at least 20 ns before that edge.
-     - The frame bench releases rst_n 50 ns before a p1 rise. Releases across the slot are a case of the logic bench (pending ``logic_bench``)
+     - The frame, pattern and start-up benches release rst_n 48 ns before a p1 rise. Releases across the slot are a case of the logic bench (pending ``logic_bench``)

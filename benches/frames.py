@@ -40,9 +40,12 @@ class Frame:
 
 
 def reference():
-    full = tuple((7, VCM + 0.2) for _ in range(TAPS))
+    """+0.4 V, -0.4 V, then +0.4 V again from code -7, so that the first and the last frame
+    reach the same output with opposite signs."""
+    positive = tuple((7, VCM + 0.2) for _ in range(TAPS))
     negative = tuple((-7, VCM + 0.2) for _ in range(TAPS))
-    return [Frame(VCM + 0.2, full), Frame(VCM + 0.2, negative)]
+    swapped = tuple((-7, VCM - 0.2) for _ in range(TAPS))
+    return [Frame(VCM + 0.2, positive), Frame(VCM + 0.2, negative), Frame(VCM + 0.2, swapped)]
 
 
 def near_threshold(rng, vth, offset):
@@ -76,6 +79,9 @@ def patterns(seed=20261225):
 
 
 SETS = {"reference": reference, "patterns": patterns}
+
+# frames of equal ideal output and opposite code sign, compared for sign_skew_mv
+SKEW_PAIRS = {"reference": (0, 2)}
 
 
 def slot_start_ns(frame, slot):
@@ -206,14 +212,18 @@ def main(argv):
             wave, vdd = argv[3], argv[4]
         else:
             wave, vdd = Path(os.environ["SIGNOFF_DIR"]) / "frame_wave.txt", os.environ["SIGNOFF_VDD"]
-        worst, wrong, spread, errors = score(frames, read_wave(wave), float(vdd))
-        for f, error in enumerate(errors):
+        rows = read_wave(wave)
+        worst, wrong, spread, errors = score(frames, rows, float(vdd))
+        for f, (error, t_decide) in enumerate(zip(errors, decide_times_ns(len(frames)))):
+            decision = value_at(rows, t_decide * 1e-9)[1] > float(vdd) / 2
             print(f"frame{f}_error_mv = {1e3 * error:.4f}")
+            print(f"frame{f}_wake = {int(decision)}")
         print(f"error_mv = {worst:.4f}")
         print(f"wake_errors = {wrong}")
         print(f"restart_spread_mv = {spread:.4f}")
-        if len(errors) == 2:
-            print(f"sign_skew_mv = {1e3 * abs(errors[0] - errors[1]):.4f}")
+        if argv[2] in SKEW_PAIRS:
+            plus, minus = SKEW_PAIRS[argv[2]]
+            print(f"sign_skew_mv = {1e3 * abs(errors[plus] - errors[minus]):.4f}")
         return 0
     print("usage: frames.py | frames.py score reference|patterns [WAVEFILE VDD]", file=sys.stderr)
     return 2

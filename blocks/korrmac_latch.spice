@@ -45,4 +45,13 @@ xsr_pb_qb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xsr_na_qb qb rb2 sqb vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as xsr_na_q
 xsr_nb_qb sqb q vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same as xsr_nb_q
 
+* estimated wire loads
+cwinp inp vss 5f
+cwinn inn vss 5f
+cwdp dp vss 2f
+cwdn dn vss 2f
+cwsetb setb vss 2f
+cwresetb resetb vss 2f
+cwclk clk vss 5f
+
 .ends korrmac_latch

@@ -29,7 +29,7 @@ First round
      - Top plates and input gates released on one edge at the end of p2 put code- and input-dependent charge on Cf, 7 to 10 mV over a frame of code -7.
      - major
      - p2e falls 10 ns before p2 and drives the top-plate-to-summing-node switch.
-     - ``frame.sign_skew_mv``, the difference of the errors of the +7 and -7 full-scale frames, at every corner (row ``sign_skew``)
+     - ``frame.sign_skew_mv``, the difference of the errors of two frames that both end at +0.4 V, one of code +7 at vin = 1.0 V and one of code -7 at vin = 0.6 V, at ss_n40C_1v62 and ff_125C_1v98 (row ``sign_skew``)
    * - R4
      - StrongARM kickback dips vth behind its 10 kOhm source by more than 0.1 V during a decision.
      - major
@@ -49,7 +49,7 @@ First round
      - The reset step moved vint by up to 0.78 V and the top plates kicked a mid-rail reference by 140 fC.
      - minor
      - Closed by the fix of R1.
-     - ``frame.restart_spread_mv``, the restart levels before p2 of slot 0 after reset, after the +0.4 V frame and after the -0.4 V frame (row ``restart_spread``)
+     - ``frame.restart_spread_mv``, the spread of the restart levels before p2 of slot 0 after rst_n and after frames of +0.4, -0.4 and +0.4 V, at every corner (row ``restart_spread``)
    * - R8
      - The finite-gain term was taken about the wrong level.
      - minor

@@ -31,10 +31,12 @@ def write_wave(path, rows):
 
 
 def test_reference_is_full_scale_both_signs():
-    positive, negative = frames.reference()
+    positive, negative, swapped = frames.reference()
     assert positive.ideal() == pytest.approx(1.2, abs=1e-12)
     assert negative.ideal() == pytest.approx(0.4, abs=1e-12)
-    assert positive.wake() and not negative.wake()
+    assert swapped.ideal() == pytest.approx(1.2, abs=1e-12)
+    assert all(code == -7 for code, _ in swapped.taps)
+    assert positive.wake() and not negative.wake() and swapped.wake()
 
 
 def test_near_threshold_frames_land_15_mv_from_vth():
@@ -46,8 +48,8 @@ def test_near_threshold_frames_land_15_mv_from_vth():
 
 def test_worst_error_is_picked_in_both_orders():
     ref = frames.reference()
-    for errors in ([0.002, -0.003], [-0.003, 0.002]):
-        worst, wrong, _, each = frames.score(ref, wave(ref, errors, [1, 0]), VDD)
+    for errors in ([0.002, -0.003, 0.001], [-0.003, 0.002, 0.001]):
+        worst, wrong, _, each = frames.score(ref, wave(ref, errors, [1, 0, 1]), VDD)
         assert worst == pytest.approx(3.0, abs=1e-6)
         assert wrong == 0
         assert [1e3 * e for e in each] == pytest.approx([1e3 * e for e in errors], abs=1e-6)
@@ -55,15 +57,15 @@ def test_worst_error_is_picked_in_both_orders():
 
 def test_wrong_decisions_are_counted():
     ref = frames.reference()
-    assert frames.score(ref, wave(ref, [0, 0], [0, 0]), VDD)[1] == 1
-    assert frames.score(ref, wave(ref, [0, 0], [0, 1]), VDD)[1] == 2
-    assert frames.score(ref, wave(ref, [0, 0], [1, 1]), VDD)[1] == 1
+    assert frames.score(ref, wave(ref, [0, 0, 0], [0, 0, 1]), VDD)[1] == 1
+    assert frames.score(ref, wave(ref, [0, 0, 0], [0, 1, 1]), VDD)[1] == 2
+    assert frames.score(ref, wave(ref, [0, 0, 0], [1, 1, 0]), VDD)[1] == 2
 
 
 def test_undecided_wake_fails():
     ref = frames.reference()
     with pytest.raises(ValueError, match="neither low nor high"):
-        frames.score(ref, wave(ref, [0, 0], [0.5, 0]), VDD)
+        frames.score(ref, wave(ref, [0, 0, 0], [0.5, 0, 1]), VDD)
 
 
 def test_sign_drives_sgn_and_edges_start_at_slot():
@@ -92,16 +94,16 @@ def test_garbled_or_short_wave_fails(tmp_path):
 
 def test_restart_spread_is_max_minus_min():
     ref = frames.reference()
-    rows = [r for r in wave(ref, [0, 0], [1, 0])]
-    times = frames.restart_times_ns(2)
-    levels = {times[0]: 0.8010, times[1]: 0.8003, times[2]: 0.8015}
+    rows = [r for r in wave(ref, [0, 0, 0], [1, 0, 1])]
+    times = frames.restart_times_ns(3)
+    levels = {times[0]: 0.8010, times[1]: 0.8003, times[2]: 0.8015, times[3]: 0.8008}
     rows = [(t, levels.get(round(t * 1e9, 3), v), w) for t, v, w in rows]
     assert frames.score(ref, rows, VDD)[2] == pytest.approx(1.2, abs=1e-6)
 
 
 def test_wave_that_stops_early_fails():
     ref = frames.reference()
-    rows = wave(ref, [0, 0], [1, 0])[:3]
+    rows = wave(ref, [0, 0, 0], [1, 0, 1])[:3]
     with pytest.raises(ValueError, match="outside"):
         frames.score(ref, rows, VDD)
 
@@ -109,12 +111,13 @@ def test_wave_that_stops_early_fails():
 def test_command_line(tmp_path):
     ref = frames.reference()
     path = tmp_path / "frame_wave.txt"
-    write_wave(path, wave(ref, [0.001, -0.0005], [1, 0]))
+    write_wave(path, wave(ref, [0.001, 0.004, -0.0005], [1, 0, 1]))
     script = Path(frames.__file__)
     done = subprocess.run([sys.executable, script, "score", "reference", path, str(VDD)],
                           capture_output=True, text=True, check=True)
-    assert "error_mv = 1.0000" in done.stdout
+    assert "error_mv = 4.0000" in done.stdout
     assert "wake_errors = 0" in done.stdout
+    assert "frame0_wake = 1" in done.stdout and "frame1_wake = 0" in done.stdout
     assert "sign_skew_mv = 1.5000" in done.stdout
     missing = subprocess.run([sys.executable, script, "score", "reference", tmp_path / "none", "1.8"],
                              capture_output=True, text=True)

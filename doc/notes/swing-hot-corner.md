@@ -11,3 +11,8 @@ At 125 C the gm/ID of every output-stack device falls (sinks 11.7, nmos cascodes
 ## Open
 
 A further 0.7 dB needs about 20 mV more room in the pmos stack at 125 C. Candidates are a wider pmos cascode (its source capacitance loads the right mirror node only) or a slightly smaller triode device in the vbpc stack, which trades mirror margin for cascode margin. Neither was tried in this cut.
+
+## Attempts
+
+1. The first cut as above: 59.3 dB at ss_125C_1v62 (`swing` deck, schematic, CL = 2.8 pF).
+2. Narrower drop in the vbpc stack: the triode device on top of the replica widened from 9 um to 10, 11 and 12 um (each at L = 2 um). The lowest swing gain at ss_125C_1v62 became 59.69, 59.71 and 59.55 dB, and the OTA gain at ff_125C_1v98 fell from 71.1 to 70.6, 70.0 and 69.5 dB (`ota_ac`), because the mirror loses its margin there. None reaches 60 dB, so the 9 um device was kept.

@@ -28,7 +28,8 @@ x8 n7 vss vss vdd vdd out sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * top plates to vss, sampling instant for positive codes
 xgnd_b top_gnd vss vss vdd vdd gnd_b sky130_fd_sc_hd__inv_1
-* inv_4 for a 20 um lvt switch, inv_2 for its half-size dummy
+* inv_4 gives the 1 um top-plate switch a sharp turn-off, which is the sampling instant;
+* inv_2 for its half-size dummy
 xgnd_n gnd_b vss vss vdd vdd gnd_n sky130_fd_sc_hd__inv_4
 xgnd_p gnd_n vss vss vdd vdd gnd_p sky130_fd_sc_hd__inv_2
 
@@ -75,7 +76,7 @@ xcfs_n cfs_off vss vss vdd vdd cfs_n sky130_fd_sc_hd__inv_2
 xcfs_p cfs_n vss vss vdd vdd cfs_p sky130_fd_sc_hd__inv_2
 
 * cf output plate to vint
-* inv_4 for a 40 um lvt transmission gate
+* inv_4 on each half of the n 4 um / p 8 um cfo gate, the widest gate driven on a phase edge
 xcfo_late cfo_join cfo_late vdd vss korrmac_drive_late
 xcfo_off cfo_join cfo_late vss vss vdd vdd cfo_off sky130_fd_sc_hd__nand2_1
 xcfo_n cfo_off vss vss vdd vdd cfo_n sky130_fd_sc_hd__inv_4

@@ -5,6 +5,7 @@ Running this script redraws sizing/switch_ron.png and prints the worst resistanc
 switch over its signal range; the figure is its output.
 """
 
+import os
 import subprocess
 import sys
 import tempfile
@@ -12,7 +13,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 FIGURE = HERE / "switch_ron.png"
-COMBINED = Path("/opt/pdk/sky130A/libs.tech/combined")
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
 CORNERS = {
     "tt_027C_1v80": ("tt", "nom", 27.0, 1.80),

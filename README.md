@@ -45,6 +45,42 @@ so a full-scale input of ±0.2 V with code ±7 on every tap gives vcm ± 0.4 V.
 
 Sizes and their reasons are in doc/sizing.rst, the results of the design review in doc/design_review.rst, and each design failure met on the way in doc/notes/.
 
+## Results
+
+The figures below are from one CI run: `.ci/run` on a clean clone of commit 3248725, on 2026-12-25, 8 cores, 389 s of wall time, verdict SIGNOFF OPEN. Every figure is from the schematic netlist; no block has been drawn or extracted yet, so the rows that the specification judges on the extracted core (OTA gain, integrator phase margin) are met on the schematic only. The commits after 3248725 change documents, comments and the kit path of a sizing script, not circuits or benches.
+
+Rows of the specification:
+
+| row | limit | tt_027C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | status |
+|---|---|---|---|---|---|---|
+| accumulation error, reference pattern | ≤ 6 mV | 2.49 | 2.18 | 2.09 | 2.19 | met |
+| wrong wake decisions, reference pattern | 0 | 0 | 0 | 0 | 0 | met |
+| wrong wake decisions, 8-frame seeded pattern set | 0 | 0 | | | | met |
+| supply current while correlating | ≤ 300 uA | 99.97 | | | | met |
+| OTA dc gain (extracted core) | ≥ 66 dB | 71.97 | 72.20 | 71.06 | 71.07 | met on the schematic |
+| integrator phase margin (extracted OTA) | ≥ 60 deg | 71.6 | 70.1 | 72.8 | 65.3 | met on the schematic |
+| OTA offset sigma, 40 seeds | ≤ 2.5 mV (stretch 1.5) | 1.15 | | | | met, stretch met |
+| lowest OTA gain over vcm ± 0.4 V | ≥ 60 dB | | 69.17 | | | met |
+| OTA input noise, 1 kHz to 1 MHz | stretch ≤ 40 uVrms | 25.7 | | | | stretch met |
+| start-up time | ≤ 10 us | 1.9 | 1.9 | 1.9 | 1.9 | met |
+| model against transistors | ≤ 1.5 mV | | | | | not built, pending |
+| logic bench mismatches, reset test | 0 | | | | | not built, pending |
+| logic flow: setup and hold slack, DRC, antenna | | | | | | not built, pending |
+
+Rows of the project's own configuration, from the design review (doc/design_review.rst):
+
+| row | limit | tt_027C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | status |
+|---|---|---|---|---|---|---|
+| OTA tail headroom, inputs at 0 V | ≥ 0.1 V | 0.67 | 0.37 | 0.64 | 1.03 | met |
+| OTA systematic offset | ±0.17 mV | 0.11 | 0.01 | 0.10 | 0.56 | missed at ff_125C_1v98, pending |
+| sign skew of the ±7 full-scale frames | ≤ 0.5 mV | | 0.018 | | 0.28 | met |
+| vint restart spread after rst_n | ≤ 0.2 mV | 0.010 | 0.003 | 0.012 | 0.007 | met |
+| lowest OTA gain over vcm ± 0.4 V, slow hot corner | ≥ 60 dB | | | 59.3 | | missed by 0.7 dB, pending |
+| latch trip point | ±3 mV | 0.25 | −0.25 | 0.25 | −0.25 | met |
+| latch trip point sigma, 40 seeds | ≤ 3 mV | 2.50 | | | | met |
+
+The planted fault (a short output cascode, tests/faults/) fails the OTA gain row, as it should. Every row that is not met, and every part not built yet, stands in signoff/pending with its reason.
+
 ## Ports
 
 | port | direction | level | function |
@@ -61,12 +97,6 @@ Sizes and their reasons are in doc/sizing.rst, the results of the design review 
 | vint | out | vcm ± 0.4 V | integrator output, for test, at most 50 fF of load |
 
 Slot 0 of a frame is the slot of the first rise of p1 after rst_n rises. rst_n must rise while p1 is low, at least 20 ns before that edge. While rst_n is low the summing node and Cf are tied, vint is parked on vcm and wake is low. The first frame after rst_n is decided at the start of the second, and wake stays low until then.
-
-## Results
-
-The table below is from the run named under it, on the schematic netlist. No block has been drawn or extracted yet.
-
-RESULTS
 
 ## Use
 

@@ -181,20 +181,23 @@ def value_at(rows, t):
     return tuple(a + share * (b - a) for a, b in zip(v0, v1))
 
 
-def score(frames, rows, vdd):
-    """Figures of a run: worst |vint - ideal| in mV, wrong wake decisions, the spread of the
-    restart levels in mV, and the errors of each frame in V."""
-    errors = []
-    wrong = 0
-    for frame, t_sample, t_decide in zip(frames, sample_times_ns(len(frames)),
-                                         decide_times_ns(len(frames))):
-        vint, _ = value_at(rows, t_sample * 1e-9)
-        errors.append(vint - frame.ideal())
+def decisions(count, rows, vdd):
+    """The wake level read after each of count frames, True for high; a level between fails."""
+    decided = []
+    for t_decide in decide_times_ns(count):
         _, wake = value_at(rows, t_decide * 1e-9)
         if abs(wake - vdd / 2) < 0.2 * vdd:
             raise ValueError(f"wake at {t_decide:.0f} ns is {wake:.3f} V, neither low nor high")
-        if (wake > vdd / 2) != frame.wake():
-            wrong += 1
+        decided.append(wake > vdd / 2)
+    return decided
+
+
+def score(frames, rows, vdd):
+    """Figures of a run: worst |vint - ideal| in mV, wrong wake decisions, the spread of the
+    restart levels in mV, and the errors of each frame in V."""
+    errors = [value_at(rows, t * 1e-9)[0] - frame.ideal()
+              for frame, t in zip(frames, sample_times_ns(len(frames)))]
+    wrong = sum(high != frame.wake() for frame, high in zip(frames, decisions(len(frames), rows, vdd)))
     restarts = [value_at(rows, t * 1e-9)[0] for t in restart_times_ns(len(frames))]
     spread = 1e3 * (max(restarts) - min(restarts))
     return 1e3 * max(abs(e) for e in errors), wrong, spread, errors
@@ -214,10 +217,9 @@ def main(argv):
             wave, vdd = Path(os.environ["SIGNOFF_DIR"]) / "frame_wave.txt", os.environ["SIGNOFF_VDD"]
         rows = read_wave(wave)
         worst, wrong, spread, errors = score(frames, rows, float(vdd))
-        for f, (error, t_decide) in enumerate(zip(errors, decide_times_ns(len(frames)))):
-            decision = value_at(rows, t_decide * 1e-9)[1] > float(vdd) / 2
+        for f, (error, high) in enumerate(zip(errors, decisions(len(frames), rows, float(vdd)))):
             print(f"frame{f}_error_mv = {1e3 * error:.4f}")
-            print(f"frame{f}_wake = {int(decision)}")
+            print(f"frame{f}_wake = {int(high)}")
         print(f"error_mv = {worst:.4f}")
         print(f"wake_errors = {wrong}")
         print(f"restart_spread_mv = {spread:.4f}")

@@ -2,7 +2,7 @@
 
 ## Seen
 
-In the `ota_ac` deck at ff_125C_1v98 (schematic) the left pmos cascode (xcascpl) has Vsd = 0.095 V against Vdsat = 0.142 V, so `pcasc_margin_v` reads -0.05 V. The systematic offset there is 0.56 mV (`offset` deck) against 0.01 to 0.11 mV at the other corners, and the mirror pole falls to 47 MHz (stand-in loop deck), which gives the lowest hold phase margin of the four corners, 66 deg.
+In the `ota_ac` deck at ff_125C_1v98 (schematic) the left pmos cascode (xcascpl) has Vsd = 0.095 V against Vdsat = 0.142 V, so `pcasc_margin_v` reads -0.05 V. The systematic offset there is 0.56 mV (`offset` deck) against 0.01 to 0.11 mV at the other corners, and the mirror pole falls to 47 MHz (stand-in loop deck), which gives the lowest hold phase margin of the four corners, 66 deg. That 66 deg came from a stand-in deck kept outside the project, with CL = 2.8 pF; the project's own `loop` deck later gave 58.0 deg there at that CL, which led to CL = 4.0 pF (`phase-margin-ff-hot.md`).
 
 ## Cause
 

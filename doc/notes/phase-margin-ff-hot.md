@@ -10,6 +10,6 @@ At ff_125C_1v98 the left pmos cascode runs out of room (see `lvt-mirror-headroom
 
 ## Fix
 
-CL was raised to 40 units of 100 fF (4.0 pF). Runs of the `loop` deck at ff_125C_1v98 with 32, 34 and 36 units gave 60.9, 62.1 and 63.3 deg. With 40 units the deck gives 65.4 deg at ff_125C_1v98, 70.3 at ss_n40C_1v62, 71.7 at tt_027C_1v80 and 73.0 at ss_125C_1v62, which meets the plan's design target of 65 deg before extraction.
+CL was raised to 40 units of 100 fF (4.0 pF). Runs of the `loop` deck at ff_125C_1v98 with 32, 34 and 36 units gave 60.9, 62.1 and 63.3 deg. With 40 units the deck gave 65.4 deg at ff_125C_1v98, 70.3 at ss_n40C_1v62, 71.7 at tt_027C_1v80 and 73.0 at ss_125C_1v62 (single-corner runs, before the estimated wire loads were added to the OTA, bias and latch). The CI run of 2026-12-25 on commit 3248725, with the wire loads, gives 65.3, 70.1, 71.6 and 72.8 deg (schematic), which meets the plan's design target of 65 deg before extraction.
 
 The slew rate in the `swing` deck fell from 4.1 to 3.2 V/us at ss_n40C_1v62, below the plan's 5 V/us target, which has no limit. The largest step that the OTA makes is 50 mV per tap, which now takes about 16 ns of the 440 ns of p2e.

@@ -10,4 +10,4 @@ Every tap injects the same charge from the top-plate switches, so with vin = vcm
 
 ## Fix
 
-The deck now runs three frames: the first after power-up, the steady second one, and the first after vint is forced to 0 V with rst_n low. It compares each slot-end sample (900 ns into the slot, in p2) of the first and of the forced frame with the same slot of the steady frame. The start-up time is the time from the ramp end (or from one slot before the second release of rst_n) to the first sample from which every later sample agrees within 0.5 mV. At tt_027C_1v80 the first frame after power-up already agrees within 0.001 mV, so the figure is 1.9 us, set by the first sample.
+The deck now runs three frames: the first after power-up, the steady second one, and the first after vint is forced to 0 V with rst_n low. It compares each slot-end sample (900 ns into the slot, in p2) of the first and of the forced frame with the same slot of the steady frame. The start-up time is the time from the ramp end (or from one slot before the second release of rst_n) to the first sample from which every later sample agrees within 0.5 mV. At tt_027C_1v80 the first frame after power-up already agrees within 0.001 mV, so the figure is 1.9 us, set by the first sample. The CI run of 2026-12-25 on commit 3248725 gives 1.9 us at all four corners (schematic).

@@ -10,7 +10,7 @@ At 125 C the gm/ID of every output-stack device falls (sinks 11.7, nmos cascodes
 
 ## Open
 
-A further 0.7 dB needs about 20 mV more room in the pmos stack at 125 C. Candidates are a wider pmos cascode (its source capacitance loads the right mirror node only) or a slightly smaller triode device in the vbpc stack, which trades mirror margin for cascode margin. Neither was tried in this cut.
+A further 0.7 dB needs about 20 mV more room in the pmos stack at 125 C. Candidates are a wider pmos cascode (its source capacitance loads the right mirror node only) or a slightly wider triode device in the vbpc stack, for a smaller drop, which trades mirror margin for cascode margin. The smaller drop in the vbpc stack was tried (below); the wider pmos cascode was not.
 
 ## Attempts
 

@@ -3,9 +3,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt_027C_1v80
 
-include mk/rtl.mk
+include $(sort $(wildcard mk/*.mk))
 
-.PHONY: all stimulus test unit signoff frame sizing crossings clean
+.PHONY: all stimulus test unit signoff frame sizing clean
 
 all: rtl
 
@@ -20,7 +20,8 @@ unit:
 	$(PYTHON) -m pytest -q tests sizing/tests
 
 signoff: rtl
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: unit signoff
 

@@ -1,12 +1,12 @@
 korrmac ota input-referred noise from 1 kHz to 1 MHz
 * The integrator is clocked and ngspice has no periodic noise analysis, so the
 * noise of the clocked circuit is an estimate taken from this .noise of the OTA.
-.include $ROOT/blocks/korrmac_core.spice
+.include $ROOT/benches/core_schematic.inc
 .option sparse
 
 vdd vdd 0 {vdd}
 iref 0 iref 10u
-xdut vdd 0 iref 0 inn out korrmac_core
+xdut vdd 0 iref 0 inn out core_schematic
 cload out 0 70f
 
 * servo finds the input that holds out at vset, then is frozen at that input

@@ -1,9 +1,9 @@
 korrmac ota input offset and its mismatch budget
-.include $ROOT/blocks/korrmac_core.spice
+.include $ROOT/benches/core_schematic.inc
 
 vdd vdd 0 {vdd}
 iref 0 iref 10u
-xdut vdd 0 iref 0 inn out korrmac_core
+xdut vdd 0 iref 0 inn out core_schematic
 cload out 0 70f
 
 * servo: inn settles where out sits at vset

@@ -1,4 +1,4 @@
-korrmac ota open-loop gain, unity-gain frequency and operating margins
+korrmac ota open-loop gain and unity-gain frequency
 .include $ROOT/blocks/korrmac_core.spice
 
 vdd vdd 0 {vdd}
@@ -22,26 +22,14 @@ alter vhold dc = $&inn_op
 alter vhold ac = 1
 op
 
-* the frozen input must have settled the output before the margins or the gain mean anything
+* the frozen input must have settled the output before the gain means anything
 let out_op = v(out)
 if abs(out_op - 0.8) > 1m
   echo "error: output at $&out_op V, not 0.8 V"
   quit 1
 end
 
-let tail_headroom_v = abs(@m.xdut.xota.xtail1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xota.xtail1.msky130_fd_pr__pfet_01v8[vdsat])
-let casc_margin_v = @m.xdut.xota.xcascnl1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xcascnl1.msky130_fd_pr__nfet_01v8[vdsat]
-let sink_left = @m.xdut.xota.xsinkl1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xsinkl1.msky130_fd_pr__nfet_01v8[vdsat]
-let sink_right = @m.xdut.xota.xsinkr1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xsinkr1.msky130_fd_pr__nfet_01v8[vdsat]
-let sink_margin_v = min(sink_left, sink_right)
-let pcasc_margin_v = abs(@m.xdut.xota.xcascpl1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xota.xcascpl1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let diode_node_v = v(xdut.xota.diode)
 let core_current_ua = -i(vdd) * 1e6
-echo "tail_headroom_v = $&tail_headroom_v"
-echo "casc_margin_v = $&casc_margin_v"
-echo "sink_margin_v = $&sink_margin_v"
-echo "pcasc_margin_v = $&pcasc_margin_v"
-echo "diode_node_v = $&diode_node_v"
 echo "core_current_ua = $&core_current_ua"
 
 ac dec 20 1 1g

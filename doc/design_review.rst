@@ -19,12 +19,12 @@ First round
      - A common mode of 0.5 V at the pfet_01v8 pair drives the tail into triode at ss_n40C_1v62, and I0 falls from 40 uA to under 10 uA.
      - blocker
      - The integrator is referred to ground. The OTA's non-inverting input, the top plates and the summing-node reset are vss, and Cf is reset passively between vss and vcm while vint is parked on vcm.
-     - ``ota_ac.tail_headroom_v`` at every corner (row ``tail_headroom``), beside ``ota_ac.gain_db``
+     - ``ota_op.tail_headroom_v`` at every corner (row ``tail_headroom``), beside ``ota_ac.gain_db``
    * - R2
      - A pfet_01v8 output mirror leaves its diode node near 0.15 V at ss_n40C_1v62, under what the left cascode and sink need.
      - blocker
      - Mirror and PMOS cascodes in pfet_01v8_lvt, diode node at least Vdsat,sink + Vdsat,casc + 0.1 V.
-     - ``ota_ac.casc_margin_v`` and ``ota_ac.sink_margin_v`` at every corner, and the offset bench without mismatch (``offset.vos_mv``, row ``ota_systematic_offset``)
+     - ``ota_op.casc_margin_v`` and ``ota_op.sink_margin_v`` at every corner, and the offset bench without mismatch (``offset.vos_mv``, row ``ota_systematic_offset``)
    * - R3
      - Top plates and input gates released on one edge at the end of p2 put code- and input-dependent charge on Cf, 7 to 10 mV over a frame of code -7.
      - major

@@ -39,6 +39,13 @@ def test_reference_is_full_scale_both_signs():
     assert positive.wake() and not negative.wake() and swapped.wake()
 
 
+def test_fullscale_is_the_positive_reference_frame():
+    (frame,) = frames.fullscale()
+    assert frame == frames.reference()[0]
+    assert frame.ideal() == pytest.approx(1.2, abs=1e-12)
+    assert frame.wake()
+
+
 def test_near_threshold_frames_land_15_mv_from_vth():
     near = frames.patterns()[:4]
     offsets = [1e3 * (f.ideal() - f.vth) for f in near]

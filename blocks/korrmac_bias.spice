@@ -24,10 +24,4 @@ xcascnrep1 vbn vbnc sink_drain vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as
 xcascnrep2 vbn vbnc sink_drain vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xsinkunit sink_drain vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ one sink unit, so each sink of three units carries three tail units
 
-* estimated wire loads of the bias lines across the core
-cwvbp vbp vss 20f
-cwvbpc vbpc vss 20f
-cwvbnc vbnc vss 20f
-cwvbn vbn vss 20f
-
 .ends korrmac_bias

@@ -84,15 +84,4 @@ xload38 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xload39 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xload40 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* estimated wire loads, until the core is drawn and extracted
-cwcommon common vss 15f
-cwfoldl fold_left vss 10f
-cwfoldr fold_right vss 10f
-cwdiode diode vss 10f
-cwmirrorl mirror_left vss 5f
-cwmirrorr mirror_right vss 5f
-cwout out vss 20f
-cwinn inn vss 10f
-cwinp inp vss 10f
-
 .ends korrmac_ota

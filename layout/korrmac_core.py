@@ -12,16 +12,16 @@ DEVICES = {
     "pair": ("pfet_01v8", 35, 0.5, 4),              # xinp1..4, xinn1..4 and the dummies
     "tail": ("pfet_01v8", 16, 2, 2),                # xtail1..4, xtailunit, xfeedvbnc, xfeedvbn
     "mirror": ("pfet_01v8_lvt", 18, 1.5, 2),        # xmirrorl1..2, xmirrorr1..2
-    "cascp": ("pfet_01v8_lvt", 54, 2, 6),           # xcascpl1..2, xcascpr1..2, xcascprep1..2
+    "cascp": ("pfet_01v8_lvt", 54, 2, 4),           # xcascpl1..2, xcascpr1..2, xcascprep1..2
     "cascp_top": ("pfet_01v8_lvt", 9, 2, 1),        # xcascptop
-    "sink": ("nfet_01v8", 15, 3, 2),                # xsinkl1..3, xsinkr1..3, xsinkunit
-    "cascn": ("nfet_01v8", 24, 1.5, 4),             # xcascnl1..2, xcascnr1..2, xcascnrep1..2
+    "sink": ("nfet_01v8", 15, 3, 1),                # xsinkl1..3, xsinkr1..3, xsinkunit
+    "cascn": ("nfet_01v8", 24, 1.5, 2),             # xcascnl1..2, xcascnr1..2, xcascnrep1..2
     "ref": ("nfet_01v8", 7.5, 2, 1),                # xirefdiode, xpullvbp, xpullvbpc
     "vbnc_diode": ("nfet_01v8", 2.2, 2, 1),         # xvbncdiode
 }
 LOAD_UNITS = 40                                     # xload1..40
 LOAD_UNIT_SIZE = 6.92
-LOAD_COLUMNS = 5
+LOAD_COLUMNS = 4
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
@@ -118,26 +118,27 @@ REGIONS = [
         "ring": ("n", "vdd"),
         "rows": [
             {
-                "tracks": ["mirror_left", "diode", "vdd", "cascp_source", "out", "vbpc", "mirror_right"],
+                "tracks": ["mirror_left", "diode", "out", "mirror_right"],
                 "gates": ["vbpc"],
                 "devices": [
-                    ("cascp_top", "vdd", "vbpc", "cascp_source"),
-                    ("cascp", "cascp_source", "vbpc", "vbpc"),
                     ("cascp", "mirror_left", "vbpc", "diode"),
                     ("cascp", "mirror_right", "vbpc", "out"),
                     ("cascp", "mirror_right", "vbpc", "out"),
                     ("cascp", "mirror_left", "vbpc", "diode"),
-                    ("cascp", "cascp_source", "vbpc", "vbpc"),
                 ],
             },
             {
-                "tracks": ["mirror_left", "vdd", "mirror_right"],
-                "gates": ["diode"],
+                # the mirror between the replica cascodes of the bias
+                "tracks": ["cascp_source", "mirror_left", "vdd", "mirror_right", "vbpc"],
+                "gates": ["diode", "vbpc"],
                 "devices": [
+                    ("cascp_top", "vdd", "vbpc", "cascp_source"),
+                    ("cascp", "cascp_source", "vbpc", "vbpc"),
                     ("mirror", "vdd", "diode", "mirror_left"),
                     ("mirror", "vdd", "diode", "mirror_right"),
                     ("mirror", "vdd", "diode", "mirror_right"),
                     ("mirror", "vdd", "diode", "mirror_left"),
+                    ("cascp", "cascp_source", "vbpc", "vbpc"),
                 ],
             },
             {
@@ -356,8 +357,11 @@ def place_row(layout, shapes, cells, row, x_start, y_bottom, flip):
             stripes_x1 = origin_x + shape.stripes[-1].x1
             rect(MET1, stripes_x0, shape.via_high + dy, stripes_x1, shape.pad_high + dy)
         else:
-            rect(MET1, pads_x0, shape.pad_low + dy, pads_x1, plate_top)
+            # a bar over the pads and a narrow riser to the gate track; a plate over 3 um wide
+            # would need the wide-metal spacing to the stripes below it
             gx = (pads_x0 + pads_x1) / 2
+            rect(MET1, pads_x0, shape.pad_low + dy, pads_x1, shape.pad_high + dy)
+            rect(MET1, gx - 0.3, shape.pad_low + dy, gx + 0.3, plate_top)
             layout.via1(gx, to_y(gate_y[gate]))
             layout.track(gate, to_y(gate_y[gate]), gx, gx)
         x += shape.bounds.width + DEVICE_GAP
@@ -448,8 +452,8 @@ def build():
         y += REGION_GAP
 
     ring_x0 = content_x - RING_MARGIN - RING_WIDTH
-    ring_x1 = max(right for *_, right in rings) + RING_MARGIN + RING_WIDTH
-    for region, ring_y0, ring_y1, _ in rings:
+    for region, ring_y0, ring_y1, right in rings:
+        ring_x1 = right + RING_MARGIN + RING_WIDTH
         kind, net = region["ring"]
         draw_ring(layout, kind, ring_x0, ring_y0, ring_x1, ring_y1)
         for bar_y in region["bars"]:

@@ -18,12 +18,14 @@ def plot(gds, png, width=1400):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.load_layout(str(gds), LAYER_PROPERTIES, True)
+    view.load_layout(str(gds), True)
+    view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
     node = view.begin_layers()
     while not node.at_end():
-        props = node.current()
+        props = node.current().dup()
         props.visible = (props.source_layer, props.source_datatype) in SHOWN
+        view.set_layer_properties(node, props)
         node.next()
     view.zoom_fit()
     box = view.box()

@@ -2,7 +2,6 @@
 import os
 import pathlib
 import subprocess
-import sys
 
 import gdstk
 
@@ -217,10 +216,15 @@ def generate_devices():
                        stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                        check=True, timeout=600)
     cells = {}
+    by_name = {}
     for key in list(DEVICES) + ["load"]:
-        wrapper = gdstk.read_gds(str(device_dir / f"{key}.gds"), unit=1e-6)
-        top = [cell for cell in wrapper.top_level()][0]
-        cells[key] = top.references[0].cell
+        path = device_dir / f"{key}.gds"
+        if not path.exists():
+            raise SystemExit(f"magic wrote no {path.name}, see {log}")
+        wrapper = gdstk.read_gds(str(path), unit=1e-6)
+        device = wrapper.top_level()[0].references[0].cell
+        # equal sizes give equal generator cells, which the GDS may hold once only
+        cells[key] = by_name.setdefault(device.name, device)
     return cells
 
 
@@ -231,10 +235,6 @@ class Box:
     @property
     def cx(self):
         return (self.x0 + self.x1) / 2
-
-    @property
-    def cy(self):
-        return (self.y0 + self.y1) / 2
 
     @property
     def width(self):
@@ -250,9 +250,8 @@ def polygon_box(polygon):
     return Box(x0, y0, x1, y1)
 
 
+# terminals of one generated transistor, in its own coordinates
 class DeviceShape:
-    """terminal geometry of one generated transistor, in its own coordinates"""
-
     def __init__(self, cell):
         (x0, y0), (x1, y1) = cell.bounding_box()
         self.bounds = Box(x0, y0, x1, y1)
@@ -261,7 +260,6 @@ class DeviceShape:
         self.stripes = sorted((b for b in metal if b.height > b.width and b.y1 <= diff.y1 + 0.05),
                               key=lambda b: b.cx)
         self.pads = sorted((b for b in metal if b.y0 >= diff.y1), key=lambda b: b.cx)
-        self.diff = diff
         self.via_low = min(b.y0 for b in self.stripes) + 0.2
         self.via_high = max(b.y1 for b in self.stripes) - 0.2
         self.pad_low = min(b.y0 for b in self.pads)
@@ -371,7 +369,6 @@ def place_row(layout, shapes, cells, row, x_start, y_bottom, flip):
 
 
 def draw_tap(layout, kind, x0, y0, x1, y1):
-    """straight tap strip with its contacts, up to met1"""
     for layer in (TAP, LI, MET1):
         layout.rect(layer, x0, y0, x1, y1)
     layout.rect(PSDM if kind == "p" else NSDM, x0 - 0.13, y0 - 0.13, x1 + 0.13, y1 + 0.13)
@@ -388,7 +385,6 @@ def draw_tap(layout, kind, x0, y0, x1, y1):
 
 
 def draw_ring(layout, kind, x0, y0, x1, y1):
-    """tap ring of width RING_WIDTH whose outer edge is the box given"""
     w = RING_WIDTH
     for side in ((x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1), (x0, y0, x0 + w, y1), (x1 - w, y0, x1, y1)):
         draw_tap(layout, kind, *side)
@@ -511,4 +507,3 @@ def build():
 
 if __name__ == "__main__":
     print(build())
-    sys.exit(0)

@@ -1,0 +1,127 @@
+Layout of korrmac_core
+======================
+
+korrmac_core, the OTA with its bias and its 4.0 pF load, is drawn by
+``layout/korrmac_core.py`` in gdstk. The transistors and the MIM unit are the
+kit's own Magic generator cells, one cell for each size in the ``DEVICES``
+table at the top of the script. The script writes ``build/layout/devices.tcl``,
+runs Magic on it to generate and write those cells, reads them back and
+places and wires them with straight rectangles and vias. The result is
+``build/layout/korrmac_core.gds``, about 107 um by 128 um.
+
+.. image:: ../layout/korrmac_core.png
+   :width: 70%
+
+Floorplan
+---------
+
+The transistors sit in three regions stacked from the bottom: the nmos
+devices in a p+ ring on vss, the pmos devices in an n+ ring on vdd inside
+one n-well, and the input pair in an n-well of its own whose n+ ring is on
+``common``. A tap strip of the ring's kind runs between every two rows of a
+region, so that no diffusion lies more than 15 um from a tap. The load
+capacitor is a 4 by 10 array of the 100 fF unit on the left, with a routing
+channel between it and the rings.
+
+.. list-table:: Rows, from the bottom, left to right
+   :header-rows: 1
+
+   * - region
+     - row
+     - order
+   * - nmos
+     - bias
+     - xvbncdiode, xpullvbp, xirefdiode, xpullvbpc
+   * - nmos
+     - sinks
+     - L R R U L L R (U is xsinkunit), one centroid for all three
+   * - nmos
+     - cascodes
+     - L R P P R L (P is xcascnrep)
+   * - pmos
+     - cascodes
+     - L R R L
+   * - pmos
+     - mirror
+     - xcascptop, P, L R R L, P (P is xcascprep)
+   * - pmos
+     - tail
+     - xfeedvbnc, T T, xtailunit, T T, xfeedvbn
+   * - pair
+     - lower
+     - D A B B A D
+   * - pair
+     - upper, mirrored
+     - D B A A B D
+
+A is xinp, B is xinn and D a dummy, whose gate, drain, source and well are
+all on ``common``. Every transistor has its gate contacts on one side only.
+
+Wiring
+------
+
+Each row carries horizontal met2 tracks over its devices, one for each
+source and drain net, and one track for each gate net above the devices
+(below them in a mirrored row). The met1 stripes of the generator take a via
+to the track of their net, and the gate contacts are joined by a met1 bar
+with a riser to the gate track. Tracks run left to vertical met3 trunks in
+the channel, one trunk a net. Source tracks of the ring's own net also take
+a via where they cross the ring. The load's top plates are joined by met4
+straps and a bus at the top of the array to the ``out`` trunk, and its bottom
+plates by straps and a bus at the bottom to the ``vss`` trunk.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - where
+   * - vdd
+     - met1
+     - top of the pmos ring
+   * - vss
+     - met1
+     - top of the nmos ring
+   * - iref, inp, inn, out
+     - met3
+     - top of the net's trunk
+
+Sizes
+-----
+
+A size change is one line of ``DEVICES`` (kit device, total width of one
+schematic instance, length, fingers) or ``LOAD_UNITS``, and the rows, rings
+and array follow. The finger width w/nf must lie on the 5 nm grid. Extraction
+merges parallel fingers and instances, so the finger count is free as long as
+each net gets the schematic's total width. The script stops with a message
+if a net no longer fits over a device of its row.
+
+Checks
+------
+
+``make layout`` builds the GDS, and ``make layout-png`` redraws the picture
+with ``layout/plot_core.py``. ``signoff run signoff/korrmac_core.toml`` runs
+DRC (the kit's KLayout deck and Magic's full rules), LVS in netgen,
+capacitance extraction and the ``ota_ac`` deck on the extracted netlist.
+``signoff extract signoff/korrmac_core.toml korrmac_core`` runs the match
+alone and writes ``build/extracted/korrmac_core.spice``.
+
+.. list-table:: ``signoff run signoff/korrmac_core.toml`` on commit fa44d34, extracted netlist
+   :header-rows: 1
+
+   * - item
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ss_125C_1v62
+     - ff_125C_1v98
+   * - OTA dc gain, dB (at least 66)
+     - 71.93
+     - 72.13
+     - 70.99
+     - 71.06
+
+The same run gives no DRC violation, an LVS match of 83 devices and 6 ports,
+``korrmac_core.area_um2`` = 13710 and ``korrmac_core.wiring_fF`` = 1098.

@@ -125,3 +125,39 @@ alone and writes ``build/extracted/korrmac_core.spice``.
 
 The same run gives no DRC violation, an LVS match of 83 devices and 6 ports,
 ``korrmac_core.area_um2`` = 13710 and ``korrmac_core.wiring_fF`` = 1098.
+
+The extracted wiring is larger than the estimate that the schematic carried
+before the core was drawn. The sums below add every capacitor of the net in
+``build/extracted/korrmac_core.spice`` from the same run, to any other net,
+while the estimate was one capacitor to vss.
+
+.. list-table:: Wiring capacitance per net, fF
+   :header-rows: 1
+
+   * - net
+     - extracted
+     - former estimate
+   * - out
+     - 270
+     - 20
+   * - common
+     - 179
+     - 15
+   * - fold_left, fold_right
+     - 71, 71
+     - 10, 10
+   * - diode
+     - 63
+     - 10
+   * - mirror_left, mirror_right
+     - 40, 36
+     - 5, 5
+   * - inp, inn
+     - 27, 26
+     - 10, 10
+   * - vbp, vbpc, vbnc, vbn
+     - 53, 102, 64, 71
+     - 20 each
+
+Most of ``out`` is the met4 straps and buses of the load, and most of
+``common`` is the pair's own well.

@@ -159,5 +159,8 @@ while the estimate was one capacitor to vss.
      - 53, 102, 64, 71
      - 20 each
 
-Most of ``out`` is the met4 straps and buses of the load, and most of
-``common`` is the pair's own well.
+Most of ``out`` is the fringe between the two plates at the edge of each
+unit. Magic extracts 4.76 fF of it from a bare generated unit, which is
+190 fF for the load, and the kit's model of cap_mim_m3_1, which has an
+area term only, leaves it out. Every unit of the weight array will carry the
+same fringe, so its ratios keep. Most of ``common`` is the pair's own well.

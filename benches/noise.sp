@@ -50,7 +50,7 @@ foreach device xcascnl1 xcascnl2 xcascnr1 xcascnr2
 end
 let mirror = 0
 foreach device xmirrorl1 xmirrorl2 xmirrorr1 xmirrorr2
-  set name = "inoise_total.m.xdut.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt"
+  set name = "inoise_total.m.xdut.xota.{$device}.msky130_fd_pr__pfet_01v8"
   let mirror = mirror + "$name"^2
 end
 let pcascodes = 0

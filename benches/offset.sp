@@ -37,14 +37,14 @@ end
 let gm_mirror = 0
 let area_mirror = 0
 foreach device xmirrorl1 xmirrorl2
-  let gm_mirror = gm_mirror + @m.xdut.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt[gm]
-  let area_mirror = area_mirror + @m.xdut.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt[w] * @m.xdut.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt[l] * 1e12
+  let gm_mirror = gm_mirror + @m.xdut.xota.{$device}.msky130_fd_pr__pfet_01v8[gm]
+  let area_mirror = area_mirror + @m.xdut.xota.{$device}.msky130_fd_pr__pfet_01v8[w] * @m.xdut.xota.{$device}.msky130_fd_pr__pfet_01v8[l] * 1e12
 end
 
 * kit AVT per device in mV*um
 let pair_term_mv = sqrt(2) * 5.86 / sqrt(area_pair)
 let sink_term_mv = sqrt(2) * 3.36 / sqrt(area_sink) * gm_sink / gm_pair
-let mirror_term_mv = sqrt(2) * 10.9 / sqrt(area_mirror) * gm_mirror / gm_pair
+let mirror_term_mv = sqrt(2) * 5.86 / sqrt(area_mirror) * gm_mirror / gm_pair
 let budget_mv = sqrt(pair_term_mv^2 + sink_term_mv^2 + mirror_term_mv^2)
 
 echo "vos_mv = $&vos_mv"

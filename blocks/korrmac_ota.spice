@@ -31,10 +31,10 @@ xcascnr1 out vbnc fold_right vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6
 xcascnr2 out vbnc fold_right vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * wide-swing output mirror, gates on the diode node
-xmirrorl1 mirror_left diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ lvt for a diode node of 0.84 V at ss_n40C_1v62, 54 um2 for a 0.7 mV scaled term
-xmirrorl2 mirror_left diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xmirrorr1 mirror_right diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xmirrorr2 mirror_right diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmirrorl1 mirror_left diode vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ standard vt so the left cascode stays saturated at 125 C, diode node 0.43 V at ss_n40C_1v62, 36 um2 for a 0.6 mV scaled term
+xmirrorl2 mirror_left diode vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmirrorr1 mirror_right diode vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmirrorr2 mirror_right diode vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * pmos cascodes
 xcascpl1 diode vbpc mirror_left vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ lvt, wide for a low Vdsat at the top of the swing, L = 2 for gain
@@ -42,8 +42,8 @@ xcascpl2 diode vbpc mirror_left vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.6
 xcascpr1 out vbpc mirror_right vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58
 xcascpr2 out vbpc mirror_right vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58
 
-* load, 40 units of 100 fF
-xload1 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ CL = 4.0 pF puts the hold crossover low enough for 65 deg at ff_125C_1v98
+* load, 32 units of 100 fF
+xload1 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 3.2 pF, the smallest load that keeps 66 deg in hold at ss_n40C_1v62
 xload2 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xload3 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xload4 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -75,14 +75,6 @@ xload29 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xload30 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xload31 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xload32 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xload33 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xload34 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xload35 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xload36 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xload37 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xload38 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xload39 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xload40 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * estimated wire loads, until the core is drawn and extracted
 cwcommon common vss 15f

@@ -72,8 +72,8 @@ OTA and bias
 ------------
 
 The OTA is a single-ended folded cascode with a pfet_01v8 input pair, nfet_01v8
-folding sinks and cascodes, and a wide-swing output mirror with its cascodes in
-pfet_01v8_lvt. The tail carries I0 = 40 uA, each sink I0/2 + I2 = 30 uA and
+folding sinks and cascodes, a wide-swing output mirror in pfet_01v8 and its
+cascodes in pfet_01v8_lvt. The tail carries I0 = 40 uA, each sink I0/2 + I2 = 30 uA and
 each output branch I2 = 10 uA. The bias generator turns the 10 uA reference
 into the four gate voltages and draws 40 uA from vdd.
 
@@ -113,10 +113,10 @@ lengths are per instance, in um.
      - 72
      - 21.5 / 17.2
    * - output mirror (each side)
-     - pfet_01v8_lvt
-     - 2 x 18 / 1.5
-     - 54
-     - 12.0 / 10.6
+     - pfet_01v8
+     - 2 x 18 / 1
+     - 36
+     - 14.9 / 12.2
    * - pmos cascodes (each side)
      - pfet_01v8_lvt
      - 2 x 54 / 2
@@ -124,9 +124,9 @@ lengths are per instance, in um.
      - 15.1 / 13.3
    * - load CL
      - cap_mim_m3_1
-     - 40 x 6.92 / 6.92
+     - 32 x 6.92 / 6.92
      - 
-     - 4.0 pF
+     - 3.2 pF
 
 .. list-table:: korrmac_bias
    :header-rows: 1
@@ -172,16 +172,18 @@ the offset slide)::
     sigma_vos^2 = sigma_vt12^2 + sigma_vt34^2 (gm3/gm1)^2 + sigma_vt910^2 (gm10/gm1)^2
 
 with sigma(dVT) = sqrt(2) AVT / sqrt(WL) and the kit's AVT of 5.86 mV um
-(pfet_01v8), 3.36 mV um (nfet_01v8) and 10.9 mV um (pfet_01v8_lvt). The pair
+(pfet_01v8) and 3.36 mV um (nfet_01v8). The pair
 keeps 70 um² per device, which fixes its own term at 0.99 mV. Its length was cut
 to 0.5 um because the pfet_01v8 gm/ID flattens near 15 to 17 at tt whatever
 the width (the shoulder in ``sizing/gmid.png``), and the shorter device gives
 gm1 = 337 uS per side at tt against 295 uS at L = 1 um, which shrinks both
 scaled terms. The sinks are at gm/ID of about 14 with 135 um² each, and the
-mirror at gm/ID of about 12 with 54 um² each. A larger mirror lowers its own
-term but moves the mirror pole towards the crossover at ff_125C_1v98.
+mirror at gm/ID of about 15 with 36 um² each. The mirror was pfet_01v8_lvt
+(AVT 10.9 mV um) with 54 um² until it moved to pfet_01v8 for headroom (see the
+mirror diode node below). The lower AVT let its length fall from 1.5 to 1 um for
+a higher mirror pole, at a term of 0.6 mV instead of 0.45 mV at 1.5 um.
 
-.. list-table:: Offset budget, ``offset`` deck, CI run of 2026-12-25 on commit 3248725, schematic
+.. list-table:: Offset budget, ``offset`` deck without mismatch, single-corner runs, schematic
    :header-rows: 1
 
    * - Corner
@@ -193,33 +195,33 @@ term but moves the mirror pole towards the crossover at ff_125C_1v98.
    * - tt_027C_1v80
      - 0.99
      - 0.51
-     - 0.74
-     - 1.34
-     - 0.11
+     - 0.61
+     - 1.27
+     - -0.013
    * - ss_n40C_1v62
      - 0.99
      - 0.49
-     - 0.74
-     - 1.33
-     - 0.01
+     - 0.60
+     - 1.26
+     - -0.068
    * - ss_125C_1v62
      - 0.99
      - 0.50
-     - 0.78
-     - 1.36
-     - 0.10
+     - 0.59
+     - 1.26
+     - -0.023
    * - ff_125C_1v98
      - 0.99
      - 0.50
-     - 0.71
-     - 1.32
-     - 0.56
+     - 0.59
+     - 1.26
+     - 0.056
 
-With mismatch, 40 seeds at tt_027C_1v80 (row ota_offset of the same CI run)
-give a sigma of 1.15 mV and a mean of -0.35 mV, against the 2.5 mV limit and
-the 1.5 mV stretch of the specification. The larger systematic offset at
-ff_125C_1v98 comes from the left pmos cascode, which leaves saturation there
-(see the mirror diode node below).
+With mismatch, 40 seeds at tt_027C_1v80 (row ota_offset, ``signoff sim ...
+offset --corner tt_027C_1v80``, schematic) give a sigma of 1.15 mV and a mean
+of -0.31 mV, against the 2.5 mV limit and the 1.5 mV stretch of the
+specification. With the lvt mirror the systematic offset was 0.56 mV at
+ff_125C_1v98, where the left pmos cascode left saturation.
 
 Swing limits
 ~~~~~~~~~~~~
@@ -230,11 +232,15 @@ The output stays in the linear range while both output stacks are saturated
     V(fold) + Vdsat(ncasc) < Vout < vdd - Vsd(mirror) - Vdsat(pcasc)
 
 The sink drain sits at V(fold) = Vdsat(sink) + 0.09 V, set by vbnc, and the
-mirror at Vsd(mirror) = Vdsat(mirror) + 0.08 V, set by vbpc. The triode device
-on top of the vbpc replica makes the mirror's drop follow its Vdsat from cold to
-hot, which a diode or a poly resistor did not (``doc/notes/cascode-bias-tracking.md``).
+mirror at Vsd(mirror) = Vdsat(mirror) + 0.10 to 0.15 V, set by vbpc. The triode
+device on top of the vbpc replica makes the mirror's drop follow its Vdsat from
+cold to hot, which a diode or a poly resistor did not
+(``doc/notes/cascode-bias-tracking.md``). It was sized for the lvt mirror, whose
+Vdsat is higher, so the pfet_01v8 mirror keeps 0.10 V (ss_n40C_1v62) to 0.15 V
+(ff_125C_1v98) above its Vdsat. A wider triode device that gives part of this
+to the pmos cascode lowered the gain (``doc/notes/swing-hot-corner.md``).
 
-.. list-table:: Output stacks at out = 0.8 V, operating point, schematic
+.. list-table:: Output stacks at out = 0.8 V, right branch, operating point, schematic
    :header-rows: 1
 
    * - Corner
@@ -259,29 +265,36 @@ hot, which a diode or a poly resistor did not (``doc/notes/cascode-bias-tracking
      - 0.116
      - 1.26
 
-.. list-table:: ``swing`` deck, lowest gain over out = 0.4 to 1.2 V and slowest slew, CI run of 2026-12-25 on commit 3248725, schematic
+.. list-table:: ``swing`` deck, lowest gain over out = 0.4 to 1.2 V and slowest slew, single-corner runs, schematic
    :header-rows: 1
 
    * - Corner
      - gain_db (lowest)
      - rising slew (V/us)
      - falling slew (V/us)
+   * - tt_027C_1v80
+     - 69.1
+     - 4.07
+     - 4.04
    * - ss_n40C_1v62
-     - 69.2
-     - 3.20
-     - 3.21
+     - 72.3
+     - 3.73
+     - 3.75
    * - ss_125C_1v62
-     - 59.3
-     - 3.08
-     - 2.95
+     - 60.6
+     - 3.58
+     - 3.51
+   * - ff_125C_1v98
+     - 60.8
+     - 4.43
+     - 4.34
 
-The locked row (60 dB at ss_n40C_1v62) holds with 9 dB to spare. The design
-target of 60 dB at ss_125C_1v62 is missed by 0.7 dB at the top of the swing
-(``doc/notes/swing-hot-corner.md``). The CI run makes the swing deck at those
-two corners only. Single-corner runs of the same deck (``signoff sim ... swing``)
-before CL was raised to 4.0 pF gave 67.6 dB at tt_027C_1v80 and 60.2 dB at
-ff_125C_1v98; the lowest dc gain does not depend on CL, but these two were not
-rerun.
+The locked row (60 dB at ss_n40C_1v62) holds with 12 dB to spare, and the
+row at ss_125C_1v62 with 0.6 dB. At 125 C the lowest gain is at out = 0.4 V,
+where the right nmos cascode keeps 0.06 V above Vdsat. The top of the swing
+gives 67.6 dB at out = 1.2 V there, because the pfet_01v8 mirror has about four
+times the output resistance of the lvt mirror that limited it before
+(``doc/notes/swing-hot-corner.md``).
 
 Slew
 ~~~~
@@ -290,11 +303,11 @@ The slew limit is min(I0, 2 I2)/C (Lecture 35: Folded cascode opamp, the slew
 slide), and with I2 = I0/4 it is 2 I2 = 20 uA that sets it. The ``swing`` deck
 steps the output by 0.4 V in an integrator loop (Cf = 2.8 pF behind the Cf
 output gate, 0.3 pF on the summing node, a 2.8 pF kick capacitor), so the OTA
-drives CL = 4.0 pF, 70 fF of pin and latch load and Cf in series with 3.1 pF,
-about 5.5 pF in all, and the formula gives 3.6 V/us. The deck measures 3.20 V/us at
-ss_n40C_1v62 and 2.95 V/us at ss_125C_1v62 (slowest edge, 20 % to 80 %, in
+drives CL = 3.2 pF, 70 fF of pin and latch load and Cf in series with 3.1 pF,
+about 4.7 pF in all, and the formula gives 4.2 V/us. The deck measures 3.73 V/us at
+ss_n40C_1v62 and 3.51 V/us at ss_125C_1v62 (slowest edge, 20 % to 80 %, in
 the swing table above). In the integrator's own hold configuration the
-load is about 4.3 pF, or 4.7 V/us, so a full 0.4 V step takes under 0.1 us of
+load is about 3.5 pF, or 5.7 V/us, so a full 0.4 V step takes under 0.1 us of
 the 0.45 us phase.
 
 Tail headroom
@@ -305,7 +318,7 @@ ss_n40C_1v62 and 0.95 V at tt_027C_1v80. The wide, short pair runs near weak
 inversion, so its Vsg is lower than the 1.25 V the plan assumed, which leaves
 the tail more room.
 
-.. list-table:: ``ota_ac`` deck, inputs at 0 V, out = 0.8 V, CI run of 2026-12-25 on commit 3248725, schematic
+.. list-table:: ``ota_op`` deck, inputs at 0 V, out = 0.8 V, single-corner runs, schematic
    :header-rows: 1
 
    * - Corner
@@ -316,41 +329,44 @@ the tail more room.
      - diode_node_v
    * - tt_027C_1v80
      - 0.67
-     - 0.94
+     - 0.45
      - 0.086
-     - 0.26
-     - 1.22
+     - 0.75
+     - 0.73
    * - ss_n40C_1v62
      - 0.37
-     - 0.61
-     - 0.086
-     - 0.52
-     - 0.84
+     - 0.19
+     - 0.084
+     - 0.93
+     - 0.43
    * - ss_125C_1v62
      - 0.64
-     - 0.78
-     - 0.095
-     - 0.14
-     - 1.12
+     - 0.35
+     - 0.094
+     - 0.56
+     - 0.69
    * - ff_125C_1v98
      - 1.03
-     - 1.30
+     - 0.74
      - 0.087
-     - -0.05
-     - 1.64
+     - 0.51
+     - 1.08
 
 Mirror diode node
 ~~~~~~~~~~~~~~~~~
 
-The diode node is vdd - Vsg(mirror). With the lvt mirror it is 0.84 V at
-ss_n40C_1v62, far above Vdsat(sink) + Vdsat(ncasc) + 0.1 V = 0.25 V, so the
-left nmos cascode keeps 0.61 V of margin there. At the hot corners the lvt
-threshold falls instead, and at ff_125C_1v98 Vsg(mirror) is only 0.34 V, less
-than Vdsat(mirror) + Vdsat(pcasc) = 0.32 V plus any margin. The left pmos
-cascode then runs in triode (pcasc_margin_v = -0.05 V). The right branch, which
-sets the gain, keeps 0.79 V of margin, and the cost is the systematic offset
-and the lower mirror pole at that corner
-(``doc/notes/lvt-mirror-headroom-hot.md``).
+The diode node is vdd - Vsg(mirror). It must stay above Vdsat(sink) +
+Vdsat(ncasc) + 0.1 V, about 0.25 V, at ss_n40C_1v62, and Vsg(mirror) must
+exceed Vsd(mirror) + Vdsat(pcasc) at ff_125C_1v98, where thresholds are
+lowest. The lvt mirror met the first with room (0.84 V) but not the second: its
+Vsg fell to 0.34 V at ff_125C_1v98, the left pmos cascode ran in triode
+(pcasc_margin_v = -0.05 V), and the systematic offset rose to 0.56 mV.
+
+The pfet_01v8 mirror runs at gm/ID of about 18 at ss_n40C_1v62, near weak
+inversion, so its Vsg there is about 1.19 V and the diode node sits at 0.43 V,
+which leaves the left nmos cascode 0.19 V above Vdsat. Its threshold falls far
+less with temperature than the lvt device's, so at ff_125C_1v98 the left pmos
+cascode keeps 0.51 V above Vdsat (``doc/notes/lvt-mirror-headroom-hot.md``).
 
 Loop poles
 ~~~~~~~~~~
@@ -361,11 +377,14 @@ array's switches, Cf, the summing node's load and CL in place. It runs the
 hold configuration (p1, top plates on vss) and the transfer configuration (p2,
 top plates on the summing node) at vint from vcm - 0.4 V to vcm + 0.4 V and
 prints the worst phase margin with where it was found. The phase margin sets
-CL: at 2.8 pF it was 58.0 deg at ff_125C_1v98, where the lvt mirror's pole is
-lowest (``doc/notes/phase-margin-ff-hot.md``), and 4.0 pF lowers the crossover
-enough to keep it above the 60 deg of the specification.
+CL. With the lvt mirror, 2.8 pF gave 58.0 deg at ff_125C_1v98 and CL was
+raised to 4.0 pF (``doc/notes/phase-margin-ff-hot.md``). The shorter pfet_01v8
+mirror has a higher pole, and with 32 units (3.2 pF) the worst corner is
+ss_n40C_1v62 at 66.6 deg, where the Cf output gate's resistance peaks. 30 units
+gave 65.3 deg there, too close to the 65 deg design target to leave anything
+for extraction.
 
-.. list-table:: ``loop`` deck, worst over both configurations and vint = 0.4 to 1.2 V, CI run of 2026-12-25 on commit 3248725, schematic
+.. list-table:: ``loop`` deck, worst over both configurations and vint = 0.4 to 1.2 V, CL = 3.2 pF, single-corner runs, schematic
    :header-rows: 1
 
    * - Corner
@@ -373,26 +392,26 @@ enough to keep it above the 60 deg of the specification.
      - crossover there (MHz)
      - at vint (V), in hold
    * - tt_027C_1v80
-     - 71.6
-     - 10.6
+     - 69.9
+     - 12.9
      - 1.10
    * - ss_n40C_1v62
-     - 70.1
-     - 11.3
+     - 66.6
+     - 13.8
      - 0.85
    * - ss_125C_1v62
-     - 72.8
-     - 7.9
+     - 71.3
+     - 9.7
      - 0.95
    * - ff_125C_1v98
-     - 65.3
-     - 9.9
+     - 68.5
+     - 12.6
      - 1.20
 
 Open-loop figures
 ~~~~~~~~~~~~~~~~~
 
-.. list-table:: ``ota_ac`` deck, out = 0.8 V, CL = 4.0 pF plus 70 fF, CI run of 2026-12-25 on commit 3248725, schematic
+.. list-table:: ``ota_ac`` deck, out = 0.8 V, CL = 3.2 pF plus 70 fF, single-corner runs, schematic
    :header-rows: 1
 
    * - Corner
@@ -401,35 +420,36 @@ Open-loop figures
      - open_phase_margin_deg
      - core_current_ua
    * - tt_027C_1v80
-     - 72.0
-     - 12.3
-     - 70.5
+     - 75.0
+     - 15.3
+     - 68.5
      - 99.4
    * - ss_n40C_1v62
-     - 72.2
-     - 12.9
-     - 72.6
+     - 75.7
+     - 16.0
+     - 69.4
      - 95.8
    * - ss_125C_1v62
-     - 71.1
-     - 9.0
-     - 72.6
+     - 73.8
+     - 11.2
+     - 71.0
      - 99.1
    * - ff_125C_1v98
-     - 71.1
-     - 11.5
-     - 62.6
+     - 73.3
+     - 15.2
+     - 65.5
      - 102.2
 
 Both output stacks limit the gain. They run their sink and mirror close to
-saturation for swing, so gm/gds of the sinks is about
-54 and of the mirror about 21 at tt, and the pmos cascodes are 2 um long to
-hold the gain above 71 dB.
+saturation for swing, so gm/gds of the sinks is about 54 at tt. The pfet_01v8
+mirror has about four times the output resistance of the lvt mirror it
+replaced, which added 2 to 3 dB, and the pmos cascodes are 2 um long to hold
+the gain above 73 dB.
 
 Noise
 ~~~~~
 
-.. list-table:: ``noise`` deck, input-referred, 1 kHz to 1 MHz, .noise, CI run of 2026-12-25 on commit 3248725, schematic
+.. list-table:: ``noise`` deck, input-referred, 1 kHz to 1 MHz, .noise, single-corner run, schematic
    :header-rows: 1
 
    * - Corner
@@ -438,17 +458,16 @@ Noise
      - pair
      - mirror
    * - tt_027C_1v80
-     - 25.7
+     - 26.1
      - 22.8
      - 10.2
-     - 6.1
+     - 7.4
 
 The sinks' flicker noise dominates, as planned, and every other group stays
 below 1 uVrms. The integrator is clocked, so these figures are an estimate
-from .noise of the OTA alone. The CI run makes this deck at tt_027C_1v80 only.
-Single-corner runs of the same deck before CL was raised to 4.0 pF gave 21.2,
-31.0 and 30.5 uVrms at ss_n40C_1v62, ss_125C_1v62 and ff_125C_1v98; they were
-not rerun at 4.0 pF.
+from .noise of the OTA alone. The row is judged at tt_027C_1v80 only.
+Single-corner runs of the same deck give 21.5, 31.3 and 30.8 uVrms at
+ss_n40C_1v62, ss_125C_1v62 and ff_125C_1v98.
 
 Capacitor array and switches
 ----------------------------
@@ -535,7 +554,7 @@ hysteresis.
 The deck walks vint in 0.5 mV steps from 20 mV below vth to 20 mV above and
 back, one step a strobe, and takes the trip point half-way between the steps
 where the decision changes, so a trip_mv of +-0.25 mV is the resolution. Over 40 mismatch seeds at tt_027C_1v80
-(row latch_offset of the same CI run) the trip point has a sigma of 2.50 mV
+(row latch_offset of the CI run of 2026-12-25 on commit 3248725) the trip point has a sigma of 2.50 mV
 and a mean of 0.66 mV, from -3.25 to 6.25 mV, against the 3 mV budget; the
 pair's area alone predicts 2.44 mV.
 

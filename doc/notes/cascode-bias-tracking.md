@@ -11,3 +11,5 @@ The diode runs in strong inversion, so its overdrive grows at 125 C as mobility 
 ## Fix
 
 vbpc now comes from a replica of the pmos cascode (same size and current density, body on vdd) whose source sits under a narrow lvt device (9/2) with its gate also on vbpc. That device runs in triode, and its drop scales with 1/(mobility x overdrive) much as the mirror's Vdsat does. Vsd(mirror) - Vdsat(mirror) is now 0.074 to 0.088 V at all four corners (operating point, schematic), and the lowest swing gain at ss_125C_1v62 rose to 59.3 dB.
+
+The output mirror later moved to pfet_01v8 (`lvt-mirror-headroom-hot.md`), whose Vdsat is lower than that of the lvt device the triode device was sized for. The same generator now leaves Vsd(mirror) - Vdsat(mirror) at 0.10 V at ss_n40C_1v62, 0.12 V at tt_027C_1v80, 0.13 V at ss_125C_1v62 and 0.15 V at ff_125C_1v98 (operating point at out = 0.8 V, schematic). Widening the triode device to hand part of that to the pmos cascode lowered the gain at every corner tried (`swing-hot-corner.md`, attempt 4).

@@ -10,7 +10,7 @@ import gdstk
 DEVICES = {
     "pair": ("pfet_01v8", 35, 0.5, 4),              # xinp1..4, xinn1..4 and the dummies
     "tail": ("pfet_01v8", 16, 2, 2),                # xtail1..4, xtailunit, xfeedvbnc, xfeedvbn
-    "mirror": ("pfet_01v8_lvt", 18, 1.5, 2),        # xmirrorl1..2, xmirrorr1..2
+    "mirror": ("pfet_01v8", 18, 1, 2),              # xmirrorl1..2, xmirrorr1..2
     "cascp": ("pfet_01v8_lvt", 54, 2, 4),           # xcascpl1..2, xcascpr1..2, xcascprep1..2
     "cascp_top": ("pfet_01v8_lvt", 9, 2, 1),        # xcascptop
     "sink": ("nfet_01v8", 15, 3, 1),                # xsinkl1..3, xsinkr1..3, xsinkunit
@@ -18,7 +18,7 @@ DEVICES = {
     "ref": ("nfet_01v8", 7.5, 2, 1),                # xirefdiode, xpullvbp, xpullvbpc
     "vbnc_diode": ("nfet_01v8", 2.2, 2, 1),         # xvbncdiode
 }
-LOAD_UNITS = 40                                     # xload1..40
+LOAD_UNITS = 32                                     # xload1..32
 LOAD_UNIT_SIZE = 6.92
 LOAD_COLUMNS = 4
 

@@ -23,7 +23,7 @@ First round
    * - R2
      - A pfet_01v8 output mirror leaves its diode node near 0.15 V at ss_n40C_1v62, under what the left cascode and sink need.
      - blocker
-     - Mirror and PMOS cascodes in pfet_01v8_lvt, diode node at least Vdsat,sink + Vdsat,casc + 0.1 V.
+     - Mirror and PMOS cascodes in pfet_01v8_lvt, diode node at least Vdsat,sink + Vdsat,casc + 0.1 V. The mirror later moved to pfet_01v8 at gm/ID of 15 to 18, where its diode node sits at 0.43 V at ss_n40C_1v62 (F3).
      - ``ota_op.casc_margin_v`` and ``ota_op.sink_margin_v`` at every corner, and the offset bench without mismatch (``offset.vos_mv``, row ``ota_systematic_offset``)
    * - R3
      - Top plates and input gates released on one edge at the end of p2 put code- and input-dependent charge on Cf, 7 to 10 mV over a frame of code -7.
@@ -116,3 +116,43 @@ Cases from a later reading of the plan
      - major
      - Slot 0 is the slot of the first p1 rise after rst_n rises, and rst_n must rise while p1 is low, at least 20 ns before that edge.
      - The frame, pattern and start-up benches release rst_n 48 ns before a p1 rise. Releases across the slot are a case of the logic bench (pending ``logic_bench``)
+
+Review of the first cut
+-----------------------
+
+The first cut was read block by block and run from a clean clone, and its frame waveforms were read at ss_n40C_1v62. The cell worked at every corner on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Nothing in CI printed the pending list, so a CI log did not show what was open.
+     - major
+     - ``make signoff`` prints signoff/pending after the verdicts of every configuration, also when a run fails.
+     - The CI log of ``make test``
+   * - F2
+     - The break-before-make bench ran nowhere, so a change of the drivers was never checked at a corner.
+     - minor
+     - The ``drive`` bench runs in the main configuration at every corner.
+     - Rows ``bbm_reset``, ``bbm_top_plates`` and ``bbm_input_plates`` (every break at least 1 ns ahead of its make) and ``drive_decode``, ``drive_sequence`` and ``drive_reset_state`` (no errors), at every corner and at the crossings
+   * - F3
+     - The left pmos cascode left saturation at ff_125C_1v98 (0.56 mV of systematic offset and a lower mirror pole), and the swing gain at ss_125C_1v62 was 59.3 dB.
+     - major
+     - The output mirror is pfet_01v8, 2 x 18 / 1 um a side, whose Vsg exceeds its Vdsat by far more than the lvt device's at the hot corners. CL came down from 4.0 to 3.2 pF with the mirror pole.
+     - Rows ``ota_systematic_offset`` and ``output_swing_hot``, ``ota_op.pcasc_margin_v`` at every corner, ``loop.pm_deg`` on the extracted core at every corner, and the hot 1.62 V crossings (``make crossings``)
+   * - F4
+     - The error with mismatch was unknown, while the OTA offset reaches vint about three times over.
+     - major
+     - None in the circuit, because offsets are untrimmed by specification. The spread is measured and stated.
+     - Row ``frame_mismatch`` (stretch): one full-scale frame over 8 seeds at tt, and the model's offset term against it (pending ``model``)
+   * - F5
+     - The README said that later commits changed no bench, while a bench script had changed.
+     - minor
+     - The results table comes from one CI run and names its commit, and says what the commits after it changed.
+     - The README against that run's values.csv

@@ -293,12 +293,13 @@ let make_delay_max_ns = make_max*1e9
 let off_delay_ns = off_max*1e9
 let top_off_delay_ns = off_top*1e9
 let np_skew_ns = skew_max*1e9
-let overlap_cfo_tie_ns = overlap_cfo_tie*1e9
-let overlap_tie_cfs_ns = overlap_tie_cfs*1e9
-let overlap_tie_cfo_ns = overlap_tie_cfo*1e9
-let overlap_top_ns = overlap_top*1e9
-let overlap_vin_vcm_ns = overlap_vin_vcm*1e9
-let worst_overlap_ns = larger(larger(overlap_reset, overlap_top), overlap_vin_vcm)*1e9
+* each gap runs from the end of a break to the start of its make
+let gap_cfo_tie_ns = -overlap_cfo_tie*1e9
+let gap_tie_cfs_ns = -overlap_tie_cfs*1e9
+let gap_tie_cfo_ns = -overlap_tie_cfo*1e9
+let gap_reset_ns = -overlap_reset*1e9
+let gap_top_ns = -overlap_top*1e9
+let gap_input_ns = -overlap_vin_vcm*1e9
 let cfs_release_ns = cfs_release*1e9
 let cfs_lead_ns = cfs_lead*1e9
 let strobe_delay_ns = strobe_delay*1e9
@@ -306,7 +307,7 @@ let strobe_end_ns = strobe_end*1e9
 let tie_hold_min_v = tie_hold_min
 let cfo_hold_max_v = cfo_hold_max
 print make_delay_ns make_delay_max_ns off_delay_ns top_off_delay_ns np_skew_ns
-print overlap_cfo_tie_ns overlap_tie_cfs_ns overlap_tie_cfo_ns overlap_top_ns overlap_vin_vcm_ns worst_overlap_ns
+print gap_cfo_tie_ns gap_tie_cfs_ns gap_tie_cfo_ns gap_reset_ns gap_top_ns gap_input_ns
 print cfs_release_ns cfs_lead_ns strobe_delay_ns strobe_end_ns strobe_count
 print tie_hold_min_v cfo_hold_max_v reset_errors decode_errors sequence_errors meas_failures
 if meas_failures gt 0

@@ -11,6 +11,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/korrmac_crossings.toml"
@@ -23,6 +24,12 @@ BENCHES = ["frame", "ota_ac", "ota_op", "loop", "swing", "latch", "drive"]
 FIGURE = re.compile(r"(\w+)=(\S+)")
 VERDICT = re.compile(r"row (\w+), ([a-z ]+?)(?: on the [\w ]+)?: (.*)$")
 LIMIT = re.compile(r"\((at (?:least|most) [^()]*)\) at ")
+
+
+class Verdict(NamedTuple):
+    status: str
+    limit: str
+    text: str
 
 
 @dataclass
@@ -54,7 +61,7 @@ def parse_output(bench, corner, text):
                 raise ValueError(f"unreadable row verdict: {line!r}")
             name, status, rest = match.groups()
             limit = LIMIT.search(rest)
-            run.verdicts[name] = (status, limit.group(1) if limit else "")
+            run.verdicts[name] = Verdict(status, limit.group(1) if limit else "", rest)
         elif line.startswith("Not a sign-off. "):
             run.netlist = line.removeprefix("Not a sign-off. ").split(";")[0]
 
@@ -72,12 +79,14 @@ def parse_output(bench, corner, text):
         if not match:
             raise ValueError(f"{bench} {corner}: garbled figure {item!r} in {result!r}")
         name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise ValueError(f"{bench} {corner}: {name} is not a number: {value!r}") from None
-        if not math.isfinite(number):
-            raise ValueError(f"{bench} {corner}: {name} is {value}")
+        # a figure printed more than once in a run comes as its range, low..high
+        for end in value.split("..") if value.count("..") == 1 else [value]:
+            try:
+                number = float(end)
+            except ValueError:
+                raise ValueError(f"{bench} {corner}: {name} is not a number: {value!r}") from None
+            if not math.isfinite(number):
+                raise ValueError(f"{bench} {corner}: {name} is {value}")
         run.figures[name] = value
     return run
 
@@ -144,7 +153,7 @@ def table(runs, benches, corners, specs, revision):
 
     lines.append("| Figure | Limit | " + " | ".join(corners) + " |")
     lines.append("|---|---|" + "---|" * len(corners))
-    misses, failures = [], []
+    misses, not_judged, failures = [], [], []
     for bench in benches:
         runs_here = [by_key[bench, corner] for corner in corners if (bench, corner) in by_key]
         names = []
@@ -167,8 +176,8 @@ def table(runs, benches, corners, specs, revision):
             specs_here = rows_of.get(figure, [])
             limits = []
             for spec in specs_here:
-                texts = {run.verdicts[spec["name"]][1] for run in runs_here
-                         if spec["name"] in run.verdicts and run.verdicts[spec["name"]][1]}
+                texts = {run.verdicts[spec["name"]].limit for run in runs_here
+                         if spec["name"] in run.verdicts and run.verdicts[spec["name"]].limit}
                 unit = spec.get("unit", "")
                 held = f", held at {', '.join(spec['corners'])}" if "corners" in spec else ""
                 for text in sorted(texts):
@@ -183,15 +192,19 @@ def table(runs, benches, corners, specs, revision):
                 elif name not in run.figures:
                     values.append("not printed")
                 else:
-                    missed = [spec["name"] for spec in specs_here
-                              if run.verdicts.get(spec["name"], ("",))[0] == "missed"]
+                    judged = [(spec, run.verdicts[spec["name"]]) for spec in specs_here
+                              if spec["name"] in run.verdicts]
+                    missed = [spec for spec, verdict in judged if verdict.status == "missed"]
+                    unjudged = [(spec, verdict) for spec, verdict in judged
+                                if verdict.status not in ("met", "missed")]
                     value = run.figures[name]
                     if missed:
-                        values.append(f"**{value} miss**")
-                        misses += [(spec, figure, corner, value) for spec in specs_here
-                                   if spec["name"] in missed]
-                    else:
-                        values.append(value)
+                        value = f"**{value} miss**"
+                        misses += [(spec, figure, corner, run.figures[name]) for spec in missed]
+                    if unjudged:
+                        value += " (not judged)"
+                        not_judged += [(spec, corner, verdict) for spec, verdict in unjudged]
+                    values.append(value)
             lines.append(f"| {figure} | {cell('; '.join(limits))} | " + " | ".join(values) + " |")
 
     lines += ["", "## Misses", ""]
@@ -201,6 +214,11 @@ def table(runs, benches, corners, specs, revision):
                   for spec, figure, corner, value in misses]
     else:
         lines.append("No row was missed.")
+
+    if not_judged:
+        lines += ["", "## Rows not judged", "", "| Row | Corner | signoff |", "|---|---|---|"]
+        lines += [f"| {spec['name']} | {corner} | {verdict.status}: {cell(verdict.text)} |"
+                  for spec, corner, verdict in not_judged]
 
     lines += ["", "## Failed runs", ""]
     if failures:

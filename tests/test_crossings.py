@@ -40,16 +40,22 @@ def test_known_line_gives_figures_verdicts_and_netlist():
     assert run.failure == ""
     assert run.figures == {"make_delay_ns": "3.1769", "gap_reset_ns": "2.323",
                            "gap_top_ns": "59.705", "decode_errors": "0"}
-    assert run.verdicts["bbm_reset"] == ("met", "at least 1")
-    assert run.verdicts["drive_decode"] == ("met", "at most 0")
+    assert run.verdicts["bbm_reset"][:2] == ("met", "at least 1")
+    assert run.verdicts["drive_decode"][:2] == ("met", "at most 0")
     assert run.netlist == "Schematic of korrmac_ctrl, korrmac_drive, sky130_fd_sc_hd__buf_2"
+
+
+def test_figure_printed_twice_keeps_its_range():
+    run = crossings.parse_output("loop", "ff_125C_1v62",
+                                 "loop ff_125C_1v62: fc=7.0686e+06..9.6857e+06, pm_deg=65.018\n")
+    assert run.figures == {"fc": "7.0686e+06..9.6857e+06", "pm_deg": "65.018"}
 
 
 def test_missed_row_without_netlist_words():
     run = crossings.parse_output("broken", "tt_027C_1v80",
                                  "broken tt_027C_1v80: good_v=1.5\n"
                                  "row good, missed: 1.5 V (at least -1, at most 1) at tt_027C_1v80\n")
-    assert run.verdicts["good"] == ("missed", "at least -1, at most 1")
+    assert run.verdicts["good"][:2] == ("missed", "at least -1, at most 1")
 
 
 def test_line_of_another_corner_is_not_taken():
@@ -67,7 +73,7 @@ def test_crash_is_a_failure():
     run = crossings.parse_output("frame", "ss_n40C_1v62", text)
     assert run.figures == {}
     assert run.failure.startswith("ngspice: Error")
-    assert run.verdicts["accumulation_error"][0] == "not measured"
+    assert run.verdicts["accumulation_error"].status == "not measured"
 
 
 def test_no_figure_is_a_failure():
@@ -100,6 +106,8 @@ def test_simulate_reports_a_dead_run(monkeypatch, tmp_path, returncode, output):
     "drive tt_027C_1v80: gap_reset_ns=2.3, decode_errors",
     "drive tt_027C_1v80: gap_reset_ns=nan, decode_errors=0",
     "drive tt_027C_1v80: gap_reset_ns=2.3, decode errors=0",
+    "drive tt_027C_1v80: gap_reset_ns=2.3..x, decode_errors=0",
+    "drive tt_027C_1v80: gap_reset_ns=1..2..3, decode_errors=0",
 ])
 def test_garbled_line_fails(line):
     with pytest.raises(ValueError):
@@ -155,3 +163,14 @@ def test_bench_that_fails_everywhere_still_has_a_row():
     text = crossings.table(runs, ["frame"], ["a", "b"], [], "0123456789ab")
     assert table_lines(text)["`frame` run"] == "| `frame` run | | **failed** | **failed** |"
     assert text.count("no figure (exit 1)") == 2
+
+
+def test_row_that_signoff_did_not_judge_is_marked():
+    text = ("frame ff_125C_1v62: error_mv=1.8293, restart_spread_mv=0.0039\n"
+            "row restart_spread, not measured: restart_spread_mv is 0.0039 against at most 0.2 mV, "
+            "so it seems not to be printed in mV\n")
+    specs = [{"name": "restart_spread", "figure": "frame.restart_spread_mv", "max": 0.2, "unit": "mV"}]
+    runs = [crossings.parse_output("frame", "ff_125C_1v62", text)]
+    result = crossings.table(runs, ["frame"], ["ff_125C_1v62"], specs, "0123456789ab")
+    assert table_lines(result)["frame.restart_spread_mv"].endswith("| 0.0039 (not judged) |")
+    assert "| restart_spread | ff_125C_1v62 | not measured: restart_spread_mv is 0.0039" in result

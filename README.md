@@ -104,5 +104,6 @@ The project needs `signoff`, the sign-off command of this workplace, besides ngs
 
     make frame      # the reference frames at tt_027C_1v80: error_mv, wake_errors, idd_ua
     make test       # unit tests, then signoff run on every configuration in signoff/
+    make crossings  # each block's shortest bench at the crossing corners, into crossings/crossings.md
 
-`make frame CORNER=ss_n40C_1v62` runs another corner. `make sizing` regenerates the gm/ID tables and their plot, and `make stimulus` the frame stimulus in benches/stimulus/, which are generated files.
+`make frame CORNER=ss_n40C_1v62` runs another corner. `make crossings` runs outside CI and takes about 20 minutes on three cores (`CROSSINGS_JOBS` sets the number of runs at once); its corners are those that crossings/korrmac_crossings.toml adds to signoff/korrmac.toml. `make sizing` regenerates the gm/ID tables and their plot, and `make stimulus` the frame stimulus in benches/stimulus/, which are generated files.

@@ -77,7 +77,7 @@ Second round
      - At I2 = 20 uA the lvt mirror needed about 135 um^2 a device for its offset term, which put its pole near 28 MHz and left about 62 degrees in hold.
      - major
      - I2 = I0/4 = 10 uA, so the mirror meets its term with about 35 um^2 and its pole sits near 45 MHz.
-     - ``offset.pair_term_mv``, ``offset.sink_term_mv`` and ``offset.mirror_term_mv`` at tt, ``loop.pm_deg`` at ss_n40C_1v62, and the loop at the ss low-cap and ff_n40C_1v98 crossings (pending ``crossings``)
+     - ``offset.pair_term_mv``, ``offset.sink_term_mv`` and ``offset.mirror_term_mv`` at tt, ``loop.pm_deg`` at ss_n40C_1v62, and ``loop.pm_deg`` at the ss_n40C_1v62_lowrc and ff_n40C_1v98 crossings (crossings/crossings.md)
    * - S2
      - The summing node floated through the reset, so vint restarted tens of mV off after power-up or an overloaded frame.
      - major
@@ -92,7 +92,7 @@ Second round
      - Both output stacks needed more than 0.35 V at 125 C at gm/ID of about 10.
      - minor
      - Sinks at gm/ID of about 13, cascodes at 18 or more, mirror at about 12.
-     - ``swing.gain_db`` at ss_125C_1v62 (row ``output_swing_hot``), the sf 125 C crossing (pending ``crossings``), and ``frame.error_mv`` at ss_125C_1v62
+     - ``swing.gain_db`` at ss_125C_1v62 (row ``output_swing_hot``), the 125 C crossings at 1.62 V (crossings/crossings.md, missed at ff, sf and fs, pending ``crossings``), and ``frame.error_mv`` at ss_125C_1v62
 
 Cases from a later reading of the plan
 --------------------------------------

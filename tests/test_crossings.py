@@ -174,3 +174,9 @@ def test_row_that_signoff_did_not_judge_is_marked():
     result = crossings.table(runs, ["frame"], ["ff_125C_1v62"], specs, "0123456789ab")
     assert table_lines(result)["frame.restart_spread_mv"].endswith("| 0.0039 (not judged) |")
     assert "| restart_spread | ff_125C_1v62 | not measured: restart_spread_mv is 0.0039" in result
+
+
+def test_rows_come_from_the_included_files_too():
+    names = [spec["name"] for spec in crossings.spec_rows("crossings/korrmac_crossings.toml")]
+    assert "ota_gain" in names and "bbm_reset" in names
+    assert crossings.own_corners("crossings/korrmac_crossings.toml")[0] == "ff_125C_1v62"

@@ -1,5 +1,5 @@
 CROSSINGS_JOBS ?= 3
 
 .PHONY: crossings
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) crossings/run.py --jobs $(CROSSINGS_JOBS)

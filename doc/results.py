@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+"""Result tables of the README from the values.csv files of signoff runs.
+
+    python3 doc/results.py RUN_VALUES [--schematic SIM_VALUES ...]
+
+RUN_VALUES is build/signoff/korrmac/spec/values.csv of a whole run; each SIM_VALUES
+is the values.csv of a `signoff sim --schematic` run, printed on its own line
+under the row that it repeats.
+"""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "korrmac.toml"
+
+# design targets of the plan's budgets
+TARGETS = {"ota_gain": "72", "integrator_pm": "65", "accumulation_error": "4"}
+
+
+def rows_of(path):
+    """Every [[spec]] of a configuration and its includes, with the file it came from."""
+    config = tomllib.loads(path.read_text())
+    rows = []
+    if "include" in config:
+        rows += rows_of(ROOT / config["include"])
+    for spec in config.get("spec", []):
+        rows.append(dict(spec, locked=path.name.endswith(".limits.toml")))
+    return rows
+
+
+def corners_of(path):
+    config = tomllib.loads(path.read_text())
+    corners = corners_of(ROOT / config["include"]) if "include" in config else []
+    return corners + [corner["name"] for corner in config.get("corner", [])]
+
+
+def read_values(path):
+    """{row: {corner: (value, netlist, samples note)}} from one values.csv."""
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise ValueError(f"{path}: not a signoff values.csv")
+        for line in reader:
+            corner, _, note = line["where"].partition(", ")
+            values.setdefault(line["row"], {})[corner] = (float(line["value"]), line["netlist"], note)
+    return values
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if "unit" in row else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']}{unit}"
+    if "min" in row:
+        return f"≥ {row['min']}{unit}"
+    return f"≤ {row['max']}{unit}"
+
+
+def holds(row, value):
+    return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+
+
+def cells(row, found, corners):
+    judged = row.get("corners", corners)
+    return [f"{found[c][0]:.4g}" if c in found else "" for c in corners], \
+        [holds(row, found[c][0]) for c in judged if c in found], \
+        [c for c in judged if c not in found]
+
+
+def status(row, verdicts, missing):
+    kind = "stretch " if row.get("stretch") else ""
+    if missing:
+        return "not run at " + ", ".join(missing)
+    return kind + ("met" if all(verdicts) else "missed")
+
+
+def table(rows, values, schematic, corners):
+    lines = ["| row | limit | target | " + " | ".join(corners) + " | netlist | status |",
+             "|---|---|---|" + "---|" * len(corners) + "---|---|"]
+    for row in rows:
+        found = values.get(row["name"], {})
+        shown, verdicts, missing = cells(row, found, corners)
+        netlists = sorted({netlist for _, netlist, _ in found.values()})
+        notes = sorted({note for _, _, note in found.values() if note})
+        netlist = " and ".join(netlists) + (f" ({'; '.join(notes)})" if notes else "")
+        lines.append(f"| {row['name']} | {limit_text(row)} | {TARGETS.get(row['name'], '')} | "
+                     + " | ".join(shown) + f" | {netlist or 'none'} | {status(row, verdicts, missing)} |")
+        if row["name"] in schematic:
+            shown, verdicts, _ = cells(row, schematic[row["name"]], corners)
+            lines.append(f"| {row['name']}, schematic | | | " + " | ".join(shown)
+                         + f" | schematic | {'met' if all(verdicts) else 'missed'} on the schematic |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("run_values", type=Path)
+    parser.add_argument("--schematic", type=Path, nargs="*", default=[])
+    args = parser.parse_args(argv)
+
+    values = read_values(args.run_values)
+    schematic = {}
+    for path in args.schematic:
+        for name, found in read_values(path).items():
+            schematic.setdefault(name, {}).update(found)
+    rows = rows_of(CONFIG)
+    corners = corners_of(CONFIG)
+    print("Rows of the specification:\n")
+    print(table([r for r in rows if r["locked"]], values, schematic, corners))
+    print("\nRows of the project's own configuration:\n")
+    print(table([r for r in rows if not r["locked"]], values, schematic, corners))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

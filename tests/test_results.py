@@ -1,0 +1,49 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+import results  # noqa: E402
+
+CORNERS = ["tt_027C_1v80", "ss_n40C_1v62", "ss_125C_1v62", "ff_125C_1v98"]
+
+
+def write_values(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
+    return path
+
+
+def row(name):
+    return next(r for r in results.rows_of(results.CONFIG) if r["name"] == name)
+
+
+def test_a_miss_at_one_corner_misses_the_row(tmp_path):
+    values = results.read_values(write_values(tmp_path / "values.csv", [
+        f"accumulation_error,{corner},{error},mV,schematic"
+        for corner, error in zip(CORNERS, [2.0, 6.5, 2.0, 2.0])]))
+    text = results.table([row("accumulation_error")], values, {}, CORNERS)
+    assert "| 6.5 |" in text and text.rstrip().endswith("| missed |")
+
+
+def test_lower_limit_and_sample_note(tmp_path):
+    values = results.read_values(write_values(tmp_path / "values.csv", [
+        f"ota_gain,{corner},{gain},dB,layout" for corner, gain in zip(CORNERS, [70, 65.9, 70, 70])]
+        + ['ota_offset,"tt_027C_1v80, sigma of 40 samples",1.15,mV,schematic']))
+    assert "missed" in results.table([row("ota_gain")], values, {}, CORNERS)
+    offset = results.table([row("ota_offset")], values, {}, CORNERS)
+    assert "sigma of 40 samples" in offset and offset.rstrip().endswith("| met |")
+
+
+def test_row_without_values_is_not_run(tmp_path):
+    values = results.read_values(write_values(tmp_path / "values.csv", []))
+    assert "not run at tt_027C_1v80" in results.table([row("supply_current")], values, {}, CORNERS)
+
+
+def test_garbled_values_fail(tmp_path):
+    garbled = tmp_path / "values.csv"
+    garbled.write_text("corner;figure\nfoo;bar\n")
+    with pytest.raises(ValueError):
+        results.read_values(garbled)
+    with pytest.raises(FileNotFoundError):
+        results.read_values(tmp_path / "missing.csv")

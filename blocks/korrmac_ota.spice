@@ -42,8 +42,8 @@ xcascpl2 diode vbpc mirror_left vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.6
 xcascpr1 out vbpc mirror_right vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58
 xcascpr2 out vbpc mirror_right vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58
 
-* load, 32 units of 100 fF
-xload1 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 3.2 pF, the smallest load that keeps 66 deg in hold at ss_n40C_1v62
+* load, 40 units of 100 fF
+xload1 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 4.0 pF keeps 65 deg in hold at the ss low-cap crossing, where 3.2 pF left 61 deg
 xload2 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xload3 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xload4 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -75,5 +75,13 @@ xload29 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xload30 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xload31 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xload32 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload33 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload34 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload35 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload36 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload37 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload38 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload39 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xload40 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 .ends korrmac_ota

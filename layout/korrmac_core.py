@@ -18,7 +18,7 @@ DEVICES = {
     "ref": ("nfet_01v8", 7.5, 2, 1),                # xirefdiode, xpullvbp, xpullvbpc
     "vbnc_diode": ("nfet_01v8", 2.2, 2, 1),         # xvbncdiode
 }
-LOAD_UNITS = 32                                     # xload1..32
+LOAD_UNITS = 40                                     # xload1..40
 LOAD_UNIT_SIZE = 6.92
 LOAD_COLUMNS = 4
 

@@ -144,7 +144,7 @@ The first cut was read block by block and run from a clean clone, and its frame 
    * - F3
      - The left pmos cascode left saturation at ff_125C_1v98 (0.56 mV of systematic offset and a lower mirror pole), and the swing gain at ss_125C_1v62 was 59.3 dB.
      - major
-     - The output mirror is pfet_01v8, 2 x 18 / 1 um a side, whose Vsg exceeds its Vdsat by far more than the lvt device's at the hot corners. CL came down from 4.0 to 3.2 pF with the mirror pole.
+     - The output mirror is pfet_01v8, 2 x 18 / 1 um a side, whose Vsg exceeds its Vdsat by far more than the lvt device's at the hot corners. CL stays at 4.0 pF, which the ss low-cap crossing needs.
      - Rows ``ota_systematic_offset`` and ``output_swing_hot``, ``ota_op.pcasc_margin_v`` at every corner, ``loop.pm_deg`` on the extracted core at every corner, and the hot 1.62 V crossings (``make crossings``)
    * - F4
      - The error with mismatch was unknown, while the OTA offset reaches vint about three times over.

@@ -124,9 +124,9 @@ lengths are per instance, in um.
      - 15.1 / 13.3
    * - load CL
      - cap_mim_m3_1
-     - 32 x 6.92 / 6.92
+     - 40 x 6.92 / 6.92
      - 
-     - 3.2 pF
+     - 4.0 pF
 
 .. list-table:: korrmac_bias
    :header-rows: 1
@@ -303,12 +303,13 @@ The slew limit is min(I0, 2 I2)/C (Lecture 35: Folded cascode opamp, the slew
 slide), and with I2 = I0/4 it is 2 I2 = 20 uA that sets it. The ``swing`` deck
 steps the output by 0.4 V in an integrator loop (Cf = 2.8 pF behind the Cf
 output gate, 0.3 pF on the summing node, a 2.8 pF kick capacitor), so the OTA
-drives CL = 3.2 pF, 70 fF of pin and latch load and Cf in series with 3.1 pF,
-about 4.7 pF in all, and the formula gives 4.2 V/us. The deck measures 3.73 V/us at
-ss_n40C_1v62 and 3.51 V/us at ss_125C_1v62 (slowest edge, 20 % to 80 %, in
-the swing table above). In the integrator's own hold configuration the
-load is about 3.5 pF, or 5.7 V/us, so a full 0.4 V step takes under 0.1 us of
-the 0.45 us phase.
+drives CL = 4.0 pF, 70 fF of pin and latch load and Cf in series with 3.1 pF,
+about 5.5 pF in all, and the formula gives 3.6 V/us. The deck measures 3.20 V/us at
+ss_n40C_1v62 and 3.02 V/us at ss_125C_1v62 (slowest edge, 20 % to 80 %,
+single-corner runs with CL = 4.0 pF, schematic). The plan's 5 V/us target is
+not met and has no limit. In the integrator's own hold configuration the
+load is about 4.3 pF, or 4.6 V/us, and the largest step that the OTA makes is
+50 mV a tap, which takes about 15 ns of the 440 ns of p2e.
 
 Tail headroom
 ~~~~~~~~~~~~~
@@ -379,12 +380,15 @@ top plates on the summing node) at vint from vcm - 0.4 V to vcm + 0.4 V and
 prints the worst phase margin with where it was found. The phase margin sets
 CL. With the lvt mirror, 2.8 pF gave 58.0 deg at ff_125C_1v98 and CL was
 raised to 4.0 pF (``doc/notes/phase-margin-ff-hot.md``). The shorter pfet_01v8
-mirror has a higher pole, and with 32 units (3.2 pF) the worst corner is
-ss_n40C_1v62 at 66.6 deg, where the Cf output gate's resistance peaks. 30 units
-gave 65.3 deg there, too close to the 65 deg design target to leave anything
-for extraction.
+mirror has a higher pole, and with 32 units (3.2 pF) the worst CI corner was
+ss_n40C_1v62 at 66.6 deg (table below), where the Cf output gate's resistance
+peaks. The crossings then showed 61.2 deg at ss_n40C_1v62_lowrc on the extracted
+core, where every MIM capacitor is about a fifth smaller than at the high-cap CI
+corner, so CL went back to 40 units (``doc/notes/phase-margin-low-cap-crossing.md``).
+The figures of the final 40-unit design on the schematic and the extracted core
+are in the README's results.
 
-.. list-table:: ``loop`` deck, worst over both configurations and vint = 0.4 to 1.2 V, CL = 3.2 pF, single-corner runs, schematic
+.. list-table:: ``loop`` deck, worst over both configurations and vint = 0.4 to 1.2 V, CL = 3.2 pF (an earlier design), single-corner runs, schematic
    :header-rows: 1
 
    * - Corner
@@ -411,7 +415,7 @@ for extraction.
 Open-loop figures
 ~~~~~~~~~~~~~~~~~
 
-.. list-table:: ``ota_ac`` deck, out = 0.8 V, CL = 3.2 pF plus 70 fF, single-corner runs, schematic
+.. list-table:: ``ota_ac`` deck, out = 0.8 V, CL = 4.0 pF plus 70 fF, single-corner runs, schematic
    :header-rows: 1
 
    * - Corner
@@ -421,23 +425,23 @@ Open-loop figures
      - core_current_ua
    * - tt_027C_1v80
      - 75.0
-     - 15.3
-     - 68.5
+     - 12.4
+     - 72.9
      - 99.4
    * - ss_n40C_1v62
      - 75.7
-     - 16.0
-     - 69.4
+     - 13.0
+     - 73.5
      - 95.8
    * - ss_125C_1v62
      - 73.8
-     - 11.2
-     - 71.0
+     - 9.1
+     - 74.9
      - 99.1
    * - ff_125C_1v98
      - 73.3
-     - 15.2
-     - 65.5
+     - 12.3
+     - 70.6
      - 102.2
 
 Both output stacks limit the gain. They run their sink and mirror close to

@@ -34,7 +34,7 @@ so a full-scale input of ±0.2 V with code ±7 on every tap gives vcm ± 0.4 V.
 
 | block | file | contents |
 |---|---|---|
-| korrmac_ota | blocks/korrmac_ota.spice | pfet_01v8 input pair, nfet_01v8 folding sinks and cascodes, pfet_01v8 wide-swing mirror with pfet_01v8_lvt cascodes, CL = 3.2 pF |
+| korrmac_ota | blocks/korrmac_ota.spice | pfet_01v8 input pair, nfet_01v8 folding sinks and cascodes, pfet_01v8 wide-swing mirror with pfet_01v8_lvt cascodes, CL = 4.0 pF |
 | korrmac_bias | blocks/korrmac_bias.spice | wide-swing cascode bias from the 10 uA reference |
 | korrmac_core | blocks/korrmac_core.spice, layout/korrmac_core.py | OTA with its bias and load, drawn, and simulated from its extracted netlist |
 | korrmac_array | blocks/korrmac_array.spice | cap_mim_m3_1 array of 100 fF units, input transmission gates, top-plate and Cf switches, decoupling on vcm and vth |

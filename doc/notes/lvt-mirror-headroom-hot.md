@@ -12,7 +12,7 @@ The gm/ID tables (`sizing/tables/`, 0.28 uA/um, the mirror's current density) pu
 
 ## Fix
 
-The output mirror is pfet_01v8, 2 x 18 / 1 um a side, instead of pfet_01v8_lvt 2 x 18 / 1.5 um. The pmos cascodes and the vbpc generator are unchanged. The left pmos cascode keeps 0.51 V above Vdsat at ff_125C_1v98 and the systematic offset is under 0.07 mV at every corner. Because the pfet_01v8 has about half the AVT of the lvt device, the shorter mirror keeps its offset term at 0.6 mV, and its higher pole allowed CL to come down from 40 to 32 units of 100 fF (`phase-margin-ff-hot.md`).
+The output mirror is pfet_01v8, 2 x 18 / 1 um a side, instead of pfet_01v8_lvt 2 x 18 / 1.5 um. The pmos cascodes and the vbpc generator are unchanged. The left pmos cascode keeps 0.51 V above Vdsat at ff_125C_1v98 and the systematic offset is under 0.07 mV at every corner. Because the pfet_01v8 has about half the AVT of the lvt device, the shorter mirror keeps its offset term at 0.6 mV, and its higher pole allowed CL to come down from 40 to 32 units of 100 fF (`phase-margin-ff-hot.md`), until the ss low-cap crossing took it back to 40 units (`phase-margin-low-cap-crossing.md`).
 
 The `frame` deck with this design and CL = 32 units (single-corner runs, schematic) gives:
 
@@ -48,4 +48,4 @@ The error at ff_125C_1v98 rose from 2.19 mV (CI run of 2026-12-25 on commit 3248
    | ss_125C_1v62 | 0.56 | 0.69 | -0.023 | 73.8 | 74.6 |
    | ff_125C_1v98 | 0.51 | 1.08 | 0.056 | 73.3 | 72.3 |
 
-   `swing` gave 60.6 dB at ss_125C_1v62 and 72.3 dB at ss_n40C_1v62, the mirror's offset term rose from 0.45 to 0.61 mV, and the sigma over 40 seeds at tt_027C_1v80 was 1.15 mV. This is the design that was kept, with CL then cut to 32 units.
+   `swing` gave 60.6 dB at ss_125C_1v62 and 72.3 dB at ss_n40C_1v62, the mirror's offset term rose from 0.45 to 0.61 mV, and the sigma over 40 seeds at tt_027C_1v80 was 1.15 mV. This is the design that was kept, with CL then cut to 32 units and later restored to 40 (`phase-margin-low-cap-crossing.md`).

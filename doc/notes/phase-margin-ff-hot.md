@@ -24,4 +24,4 @@ With the output mirror in pfet_01v8, 2 x 18 / 1 um (`lvt-mirror-headroom-hot.md`
 | 32 units | 69.9 deg | 66.6 deg | 71.3 deg | 68.5 deg |
 | 30 units | 68.7 deg | 65.3 deg | 70.2 deg | 67.2 deg |
 
-The worst corner is now ss_n40C_1v62, in hold at vint = 0.85 V, where the Cf output gate's resistance peaks. CL is 32 units (3.2 pF), which keeps 1.6 deg over the 65 deg design target for the extracted core. The slowest slew in the `swing` deck rose to 3.5 V/us at ss_125C_1v62.
+The worst corner is now ss_n40C_1v62, in hold at vint = 0.85 V, where the Cf output gate's resistance peaks. CL was then 32 units (3.2 pF), which kept 1.6 deg over the 65 deg design target. The ss low-cap crossing later took CL back to 40 units (`phase-margin-low-cap-crossing.md`). The slowest slew in the `swing` deck rose to 3.5 V/us at ss_125C_1v62.

@@ -29,4 +29,4 @@ A wider pmos cascode was checked first in a plain operating point at ss_125C_1v6
    | 12 um | 60.44 dB | 71.47 dB | 74.36 dB | 72.89 dB | -0.086 / 0.049 | 0.99, 0.39 V |
 
    The `loop` deck was not run on these. The 9 um device was kept.
-5. Mirror of attempt 3 at L = 1 um: 60.6 dB at ss_125C_1v62 and 72.3 dB at ss_n40C_1v62 (`swing` deck, schematic, CL = 40 units). Kept, with CL then cut to 32 units.
+5. Mirror of attempt 3 at L = 1 um: 60.6 dB at ss_125C_1v62 and 72.3 dB at ss_n40C_1v62 (`swing` deck, schematic, CL = 40 units). Kept, with CL then cut to 32 units and later restored to 40 (`phase-margin-low-cap-crossing.md`).

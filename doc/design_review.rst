@@ -156,3 +156,28 @@ The first cut was read block by block and run from a clean clone, and its frame 
      - minor
      - The results table comes from one CI run and names its commit, and says what the commits after it changed.
      - The README against that run's values.csv
+
+Review of the output-mirror change
+----------------------------------
+
+The change of F3 (a pfet_01v8 output mirror, and CL cut to 3.2 pF at the time) was reviewed against the specification and the plan by working its headroom, swing, offset, noise, start-up and phase margin through the CI corners and the crossings, with short decks on the kit's models and the project's benches. The review found no blocker or major fault. The diode node stays at 0.40 V or more (0.398 V at sf_n40C_1v62, the slowest pfet), the left nmos cascode keeps 0.17 V above Vdsat there, and the systematic offset stays within ±0.081 mV over ten corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - With CL = 3.2 pF the hold phase margin on the extracted core at ss_n40C_1v62 with low cap was 61.2 degrees, against 65.3 before the change, because the load had been chosen on the high-cap CI corner alone.
+     - minor
+     - CL back to 40 units of 100 fF (65.7 degrees there in the review, 66.0 in the project's run).
+     - ``loop.pm_deg`` at ss_n40C_1v62_lowrc in ``make crossings``, and ``doc/notes/phase-margin-low-cap-crossing.md``
+   * - M2
+     - The plan's slew target of 5 V/us is met at no corner (3.0 to 4.4 V/us in the ``swing`` deck), because min(I0, 2I2)/C leaves out the feedback network that the OTA also drives.
+     - minor
+     - None needed. With 2I2 = 20 uA and about 5.5 pF at vint the deck gives 3.0 V/us at ss_125C_1v62, and the largest step of 50 mV a tap takes about 15 ns of the 440 ns of p2e. The target has no row.
+     - ``swing.slew_v_per_us`` at every corner and crossing (printed, not judged)

@@ -23,3 +23,7 @@ At 1.62 V the pmos stack has 0.42 V above an output of 1.2 V. At fs_125C_1v62 th
 ## Open
 
 Nothing was changed in the OTA here. The fix belongs with the pmos output stack (design review F3) and the open items of `swing-hot-corner.md`, and must be judged at fs_125C_1v62, which is now the worst corner for this stack, rather than at ss_125C_1v62 alone. Until then the three crossings stand as listed misses.
+
+## Fix
+
+The pfet_01v8 output mirror of design review F3 (`lvt-mirror-headroom-hot.md`) removed these misses. `make crossings` on the new mirror (commit 8090f6d, CL = 32 units, extracted core) gives a lowest swing gain of 61.2 dB at ff_125C_1v62, 60.6 dB at fs_125C_1v62 and 61.2 dB at sf_125C_1v62, and `ota_op.pcasc_margin_v` of at least 0.47 V at every crossing. The swing deck holds no load capacitor in its gain sweep, so the later return of CL to 40 units does not move these figures. What is left at these corners is about 0.6 dB of margin at the 0.4 V end of the swing, which belongs to the nmos stack.

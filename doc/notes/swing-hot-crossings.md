@@ -26,4 +26,4 @@ Nothing was changed in the OTA here. The fix belongs with the pmos output stack 
 
 ## Fix
 
-The pfet_01v8 output mirror of design review F3 (`lvt-mirror-headroom-hot.md`) removed these misses. `make crossings` on the new mirror (commit 8090f6d, CL = 32 units, extracted core) gives a lowest swing gain of 61.2 dB at ff_125C_1v62, 60.6 dB at fs_125C_1v62 and 61.2 dB at sf_125C_1v62, and `ota_op.pcasc_margin_v` of at least 0.47 V at every crossing. The swing deck holds no load capacitor in its gain sweep, so the later return of CL to 40 units does not move these figures. What is left at these corners is about 0.6 dB of margin at the 0.4 V end of the swing, which belongs to the nmos stack.
+The pfet_01v8 output mirror of design review F3 (`lvt-mirror-headroom-hot.md`) removed these misses. `make crossings` on the new mirror (commit 8090f6d, CL = 32 units, extracted core) gives a lowest swing gain of 61.2 dB at ff_125C_1v62, 60.6 dB at fs_125C_1v62 and 61.2 dB at sf_125C_1v62, and `ota_op.pcasc_margin_v` of at least 0.47 V at every crossing. The swing gain is taken at low frequency, where CL plays no part, so the later return of CL to 40 units does not move these figures. What is left at these corners is about 0.6 dB of margin at the 0.4 V end of the swing, which belongs to the nmos stack.

@@ -100,10 +100,11 @@ Slot 0 of a frame is the slot of the first rise of p1 after rst_n rises. rst_n m
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this workplace, besides ngspice, Icarus Verilog, the SKY130 kit under PDK_ROOT and Python 3 with numpy, matplotlib and pytest. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command of this workplace, besides ngspice, Icarus Verilog, Magic, netgen, KLayout, the SKY130 kit under PDK_ROOT and Python 3 with numpy, matplotlib, pytest and gdstk. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
 
     make frame      # the reference frames at tt_027C_1v80: error_mv, wake_errors, idd_ua
     make test       # unit tests, then signoff run on every configuration in signoff/
+    make layout     # the drawn core, build/layout/korrmac_core.gds
     make crossings  # each block's shortest bench at the crossing corners, into crossings/crossings.md
 
-`make frame CORNER=ss_n40C_1v62` runs another corner. `make crossings` runs outside CI and takes about 20 minutes on three cores (`CROSSINGS_JOBS` sets the number of runs at once); its corners are those that crossings/korrmac_crossings.toml adds to signoff/korrmac.toml. `make sizing` regenerates the gm/ID tables and their plot, and `make stimulus` the frame stimulus in benches/stimulus/, which are generated files.
+`make frame CORNER=ss_n40C_1v62` runs another corner. `make signoff` builds the layout first, and every bench that holds korrmac_core simulates its extracted netlist; `make layout-png` redraws layout/korrmac_core.png. `make crossings` runs outside CI and takes about 20 minutes on three cores (`CROSSINGS_JOBS` sets the number of runs at once); its corners are those that crossings/korrmac_crossings.toml adds to signoff/korrmac.toml. `make sizing` regenerates the gm/ID tables and their plot, and `make stimulus` the frame stimulus in benches/stimulus/, which are generated files.

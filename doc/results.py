@@ -16,6 +16,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "korrmac.toml"
+PENDING = ROOT / "signoff" / "pending"
 
 # design targets of the plan's budgets
 TARGETS = {"ota_gain": "72", "integrator_pm": "65", "accumulation_error": "4"}
@@ -36,6 +37,32 @@ def corners_of(path):
     config = tomllib.loads(path.read_text())
     corners = corners_of(ROOT / config["include"]) if "include" in config else []
     return corners + [corner["name"] for corner in config.get("corner", [])]
+
+
+def benches_with_core(path):
+    """Benches whose deck includes the drawn core, which signoff then takes from its layout."""
+    config = tomllib.loads(path.read_text())
+    holding = set()
+    for bench in config.get("bench", []):
+        deck = ROOT / bench["deck"] if "deck" in bench else None
+        if deck and "blocks/korrmac_core.spice" in deck.read_text():
+            holding.add(bench["name"])
+    return holding
+
+
+def pending_rows():
+    if not PENDING.exists():
+        return set()
+    return {line.split()[0].split(":")[-1] for line in PENDING.read_text().splitlines()
+            if line.startswith("korrmac:spec:")}
+
+
+def netlist_text(row, netlists, with_core):
+    if not netlists:
+        return "none"
+    if netlists == {"configured"} or row["figure"].split(".")[0] not in with_core:
+        return " and ".join(sorted(netlists)).replace("configured", "extracted core")
+    return "extracted core, other blocks schematic"
 
 
 def read_values(path):
@@ -71,24 +98,26 @@ def cells(row, found, corners):
         [c for c in judged if c not in found]
 
 
-def status(row, verdicts, missing):
+def status(row, verdicts, missing, pending):
     kind = "stretch " if row.get("stretch") else ""
+    if missing and not verdicts and row["name"] in pending:
+        return "not built, pending"
     if missing:
         return "not run at " + ", ".join(missing)
     return kind + ("met" if all(verdicts) else "missed")
 
 
-def table(rows, values, schematic, corners):
+def table(rows, values, schematic, corners, with_core=frozenset(), pending=frozenset()):
     lines = ["| row | limit | target | " + " | ".join(corners) + " | netlist | status |",
              "|---|---|---|" + "---|" * len(corners) + "---|---|"]
     for row in rows:
         found = values.get(row["name"], {})
         shown, verdicts, missing = cells(row, found, corners)
-        netlists = sorted({netlist for _, netlist, _ in found.values()})
         notes = sorted({note for _, _, note in found.values() if note})
-        netlist = " and ".join(netlists) + (f" ({'; '.join(notes)})" if notes else "")
+        netlist = netlist_text(row, {netlist for _, netlist, _ in found.values()}, with_core)
+        netlist += f" ({'; '.join(notes)})" if notes else ""
         lines.append(f"| {row['name']} | {limit_text(row)} | {TARGETS.get(row['name'], '')} | "
-                     + " | ".join(shown) + f" | {netlist or 'none'} | {status(row, verdicts, missing)} |")
+                     + " | ".join(shown) + f" | {netlist} | {status(row, verdicts, missing, pending)} |")
         if row["name"] in schematic:
             shown, verdicts, _ = cells(row, schematic[row["name"]], corners)
             lines.append(f"| {row['name']}, schematic | | | " + " | ".join(shown)
@@ -109,10 +138,11 @@ def main(argv):
             schematic.setdefault(name, {}).update(found)
     rows = rows_of(CONFIG)
     corners = corners_of(CONFIG)
+    context = dict(with_core=benches_with_core(CONFIG), pending=pending_rows())
     print("Rows of the specification:\n")
-    print(table([r for r in rows if r["locked"]], values, schematic, corners))
+    print(table([r for r in rows if r["locked"]], values, schematic, corners, **context))
     print("\nRows of the project's own configuration:\n")
-    print(table([r for r in rows if not r["locked"]], values, schematic, corners))
+    print(table([r for r in rows if not r["locked"]], values, schematic, corners, **context))
     return 0
 
 

@@ -47,3 +47,19 @@ def test_garbled_values_fail(tmp_path):
         results.read_values(garbled)
     with pytest.raises(FileNotFoundError):
         results.read_values(tmp_path / "missing.csv")
+
+
+def test_rows_on_benches_with_the_core_say_so(tmp_path):
+    values = results.read_values(write_values(tmp_path / "values.csv", [
+        f"integrator_pm,{corner},70,deg,schematic" for corner in CORNERS]
+        + [f"tail_headroom,{corner},0.5,V,schematic" for corner in CORNERS]))
+    with_core = results.benches_with_core(results.CONFIG)
+    assert "loop" in with_core and "ota_op" not in with_core
+    assert "extracted core, other blocks schematic" in results.table([row("integrator_pm")], values, {}, CORNERS, with_core)
+    assert "| schematic |" in results.table([row("tail_headroom")], values, {}, CORNERS, with_core)
+
+
+def test_unbuilt_row_on_the_pending_list(tmp_path):
+    values = results.read_values(write_values(tmp_path / "values.csv", []))
+    text = results.table([row("model_agreement")], values, {}, CORNERS, pending={"model_agreement"})
+    assert text.rstrip().endswith("| not built, pending |")

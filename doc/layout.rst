@@ -7,7 +7,7 @@ kit's own Magic generator cells, one cell for each size in the ``DEVICES``
 table at the top of the script. The script writes ``build/layout/devices.tcl``,
 runs Magic on it to generate and write those cells, reads them back and
 places and wires them with straight rectangles and vias. The result is
-``build/layout/korrmac_core.gds``, about 107 um by 128 um.
+``build/layout/korrmac_core.gds``, 104.5 um by 128.0 um.
 
 .. image:: ../layout/korrmac_core.png
    :width: 70%
@@ -109,7 +109,7 @@ capacitance extraction and the ``ota_ac`` deck on the extracted netlist.
 ``signoff extract signoff/korrmac_core.toml korrmac_core`` runs the match
 alone and writes ``build/extracted/korrmac_core.spice``.
 
-.. list-table:: ``signoff run signoff/korrmac_core.toml`` on commit fa44d34, extracted netlist
+.. list-table:: ``signoff run signoff/korrmac_core.toml`` in the CI run of commit 4779042, extracted netlist
    :header-rows: 1
 
    * - item
@@ -118,18 +118,21 @@ alone and writes ``build/extracted/korrmac_core.spice``.
      - ss_125C_1v62
      - ff_125C_1v98
    * - OTA dc gain, dB (at least 66)
-     - 71.93
-     - 72.13
-     - 70.99
-     - 71.06
+     - 74.92
+     - 75.64
+     - 73.75
+     - 73.33
 
-The same run gives no DRC violation, an LVS match of 83 devices and 6 ports,
-``korrmac_core.area_um2`` = 13710 and ``korrmac_core.wiring_fF`` = 1098.
+The same run gives no DRC violation in either deck, an LVS match (netgen:
+"Circuits match uniquely", 29 devices after parallel devices are merged, 18
+nets), ``korrmac_core.area_um2`` = 13372 and ``korrmac_core.wiring_fF`` = 1079.
 
 The extracted wiring is larger than the estimate that the schematic carried
 before the core was drawn. The sums below add every capacitor of the net in
-``build/extracted/korrmac_core.spice`` from the same run, to any other net,
-while the estimate was one capacitor to vss.
+``build/extracted/korrmac_core.spice`` of the first drawn core (commit fa44d34,
+with the earlier pfet_01v8_lvt mirror and the same 40-unit load), to any other
+net, while the estimate was one capacitor to vss. They were not summed again
+for the present mirror, whose devices have the same widths.
 
 .. list-table:: Wiring capacitance per net, fF
    :header-rows: 1
@@ -161,6 +164,6 @@ while the estimate was one capacitor to vss.
 
 Most of ``out`` is the fringe between the two plates at the edge of each
 unit. Magic extracts 4.76 fF of it from a bare generated unit, which is
-190 fF for the load, and the kit's model of cap_mim_m3_1, which has an
+190 fF for the 40-unit load, and the kit's model of cap_mim_m3_1, which has an
 area term only, leaves it out. Every unit of the weight array will carry the
 same fringe, so its ratios keep. Most of ``common`` is the pair's own well.

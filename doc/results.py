@@ -119,9 +119,13 @@ def table(rows, values, schematic, corners, with_core=frozenset(), pending=froze
         lines.append(f"| {row['name']} | {limit_text(row)} | {TARGETS.get(row['name'], '')} | "
                      + " | ".join(shown) + f" | {netlist} | {status(row, verdicts, missing, pending)} |")
         if row["name"] in schematic:
-            shown, verdicts, _ = cells(row, schematic[row["name"]], corners)
+            judged = row.get("corners", corners)
+            found = {c: v for c, v in schematic[row["name"]].items() if c in judged}
+            shown, verdicts, missing = cells(row, found, corners)
+            notes = sorted({note for _, _, note in found.values() if note})
+            netlist = "schematic" + (f" ({'; '.join(notes)})" if notes else "")
             lines.append(f"| {row['name']}, schematic | | | " + " | ".join(shown)
-                         + f" | schematic | {'met' if all(verdicts) else 'missed'} on the schematic |")
+                         + f" | {netlist} | {status(row, verdicts, missing, pending)} on the schematic |")
     return "\n".join(lines)
 
 

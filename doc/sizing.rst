@@ -265,7 +265,7 @@ to the pmos cascode lowered the gain (``doc/notes/swing-hot-corner.md``).
      - 0.116
      - 1.26
 
-.. list-table:: ``swing`` deck, lowest gain over out = 0.4 to 1.2 V and slowest slew, single-corner runs, schematic
+.. list-table:: ``swing`` deck, lowest gain over out = 0.4 to 1.2 V and slowest slew, single-corner runs, schematic, CL = 3.2 pF (an earlier design; the gain does not depend on CL, and the slew with 4.0 pF is given under Slew)
    :header-rows: 1
 
    * - Corner

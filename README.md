@@ -47,39 +47,71 @@ Sizes and their reasons are in doc/sizing.rst, the results of the design review 
 
 ## Results
 
-The figures below are from one CI run: `.ci/run` on a clean clone of commit 3248725, on 2026-12-25, 8 cores, 389 s of wall time, verdict SIGNOFF OPEN. Every figure is from the schematic netlist; no block has been drawn or extracted yet, so the rows that the specification judges on the extracted core (OTA gain, integrator phase margin) are met on the schematic only. The commits after 3248725 change documents, comments and the kit path of a sizing script, not circuits or benches.
+The figures below are from one CI run: `.ci/run` on a clean clone of commit 4779042, on 2026-12-25, 8 cores, empty HOME, 786 s of wall time. `signoff run` gave SIGNOFF OPEN for signoff/korrmac.toml (22 of 29 rows met, and the 7 that failed are the rows of the model, the logic bench and the logic flow, which are not built yet and stand in signoff/pending) and SIGNOFF PASS for signoff/korrmac_core.toml. Both planted faults were caught: the short output cascode fails the swing row, and the crossed finger of the input pair fails LVS of the drawn core. The commits after 4779042 change only documents (README.md, doc/) and doc/results.py, which writes the tables below from that run's build/signoff/korrmac/spec/values.csv.
+
+korrmac_core is drawn, so every bench that holds it (ota_ac, loop, frame, patterns, fullscale, startup) simulates its extracted netlist, while the array, latch, drivers and logic are schematic. The netlist column says which. signoff labels a bench "schematic" as soon as one of its blocks is, so its own values.csv calls the integrator phase margin and the whole-cell rows schematic although the OTA in them is the extracted core. The offset, swing, noise and operating-margin benches instantiate the OTA and bias schematics, as the specification judges those rows on the schematic. The lines marked "schematic" under a row repeat it with every block schematic, from `signoff sim BENCH --corner C --schematic` runs with the circuits and benches of commit 4779042, one corner each, to show what extraction changes. The target column gives the plan's design targets.
 
 Rows of the specification:
 
-| row | limit | tt_027C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | status |
-|---|---|---|---|---|---|---|
-| accumulation error, reference pattern | ≤ 6 mV | 2.49 | 2.18 | 2.09 | 2.19 | met |
-| wrong wake decisions, reference pattern | 0 | 0 | 0 | 0 | 0 | met |
-| wrong wake decisions, 8-frame seeded pattern set | 0 | 0 | | | | met |
-| supply current while correlating | ≤ 300 uA | 99.97 | | | | met |
-| OTA dc gain (extracted core) | ≥ 66 dB | 71.97 | 72.20 | 71.06 | 71.07 | met on the schematic |
-| integrator phase margin (extracted OTA) | ≥ 60 deg | 71.6 | 70.1 | 72.8 | 65.3 | met on the schematic |
-| OTA offset sigma, 40 seeds | ≤ 2.5 mV (stretch 1.5) | 1.15 | | | | met, stretch met |
-| lowest OTA gain over vcm ± 0.4 V | ≥ 60 dB | | 69.17 | | | met |
-| OTA input noise, 1 kHz to 1 MHz | stretch ≤ 40 uVrms | 25.7 | | | | stretch met |
-| start-up time | ≤ 10 us | 1.9 | 1.9 | 1.9 | 1.9 | met |
-| model against transistors | ≤ 1.5 mV | | | | | not built, pending |
-| logic bench mismatches, reset test | 0 | | | | | not built, pending |
-| logic flow: setup and hold slack, DRC, antenna | | | | | | not built, pending |
+| row | limit | target | tt_027C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| ota_gain | ≥ 66 dB | 72 | 74.92 | 75.64 | 73.75 | 73.33 | extracted core | met |
+| ota_gain, schematic | | | 74.95 | 75.7 | 73.8 | 73.35 | schematic | met on the schematic |
+| integrator_pm | ≥ 60 deg | 65 | 73.22 | 70.46 | 74.38 | 72.12 | extracted core, other blocks schematic | met |
+| integrator_pm, schematic | | | 73.61 | 70.89 | 74.81 | 72.5 | schematic | met on the schematic |
+| ota_offset | ≤ 2.5 mV |  | 1.152 |  |  |  | schematic (sigma of 40 samples) | met |
+| ota_offset_stretch | ≤ 1.5 mV |  | 1.152 |  |  |  | schematic (sigma of 40 samples) | stretch met |
+| output_swing | ≥ 60 dB |  |  | 72.28 |  |  | schematic | met |
+| ota_noise_stretch | ≤ 40 uVrms |  | 26.07 |  |  |  | schematic | stretch met |
+| accumulation_error | ≤ 6 mV | 4 | 2.847 | 2.388 | 2.406 | 3.862 | extracted core, other blocks schematic | met |
+| accumulation_error, schematic | | | 2.782 | 2.378 | 2.389 | 3.793 | schematic | met on the schematic |
+| wake_corners | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core, other blocks schematic | met |
+| wake_corners, schematic | | | 0 | 0 | 0 | 0 | schematic | met on the schematic |
+| wake_typical | ≤ 0 |  | 0 |  |  |  | extracted core, other blocks schematic | met |
+| wake_typical, schematic | | | 0 |  |  |  | schematic | met on the schematic |
+| supply_current | ≤ 300 uA |  | 99.98 |  |  |  | extracted core, other blocks schematic | met |
+| supply_current, schematic | | | 99.95 |  |  |  | schematic | met on the schematic |
+| startup | ≤ 10 us |  | 1.9 | 1.9 | 1.9 | 1.9 | extracted core, other blocks schematic | met |
+| startup, schematic | | | 1.9 | 1.9 | 1.9 | 1.9 | schematic | met on the schematic |
+| model_agreement | ≤ 1.5 mV |  |  |  |  |  | none | not built, pending |
+| logic_bench | ≤ 0 |  |  |  |  |  | none | not built, pending |
+| logic_reset | ≤ 0 |  |  |  |  |  | none | not built, pending |
+| flow_setup_slack | ≥ 0 ns |  |  |  |  |  | none | not built, pending |
+| flow_hold_slack | ≥ 0 ns |  |  |  |  |  | none | not built, pending |
+| flow_drc | ≤ 0 |  |  |  |  |  | none | not built, pending |
+| flow_antenna | ≤ 0 |  |  |  |  |  | none | not built, pending |
 
-Rows of the project's own configuration, from the design review (doc/design_review.rst):
+Rows of the project's own configuration:
 
-| row | limit | tt_027C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | status |
-|---|---|---|---|---|---|---|
-| OTA tail headroom, inputs at 0 V | ≥ 0.1 V | 0.67 | 0.37 | 0.64 | 1.03 | met |
-| OTA systematic offset | ±0.17 mV | 0.11 | 0.01 | 0.10 | 0.56 | missed at ff_125C_1v98, pending |
-| sign skew of the ±7 full-scale frames | ≤ 0.5 mV | | 0.018 | | 0.28 | met |
-| vint restart spread after rst_n | ≤ 0.2 mV | 0.010 | 0.003 | 0.012 | 0.007 | met |
-| lowest OTA gain over vcm ± 0.4 V, slow hot corner | ≥ 60 dB | | | 59.3 | | missed by 0.7 dB, pending |
-| latch trip point | ±3 mV | 0.25 | −0.25 | 0.25 | −0.25 | met |
-| latch trip point sigma, 40 seeds | ≤ 3 mV | 2.50 | | | | met |
+| row | limit | target | tt_027C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| tail_headroom | ≥ 0.1 V |  | 0.6749 | 0.3725 | 0.6387 | 1.031 | schematic | met |
+| ota_systematic_offset | -0.17 to 0.17 mV |  | -0.01334 | -0.06768 | -0.02289 | 0.05563 | schematic | met |
+| sign_skew | ≤ 0.5 mV |  |  | 0.0241 |  | 0.2448 | extracted core, other blocks schematic | met |
+| sign_skew, schematic | | |  | 0.0257 |  | 0.2557 | schematic | met on the schematic |
+| restart_spread | ≤ 0.2 mV |  | 0.0093 | 0.0034 | 0.002 | 0.0106 | extracted core, other blocks schematic | met |
+| restart_spread, schematic | | | 0.0108 | 0.0028 | 0.014 | 0.0106 | schematic | met on the schematic |
+| output_swing_hot | ≥ 60 dB |  |  |  | 60.6 |  | schematic | met |
+| latch_trip | -3 to 3 mV |  | 0.25 | -0.25 | 0.25 | -0.25 | schematic | met |
+| latch_offset | ≤ 3 mV |  | 2.505 |  |  |  | schematic (sigma of 40 samples) | met |
+| bbm_reset | ≥ 1 ns |  | 2.323 | 3.97 | 3.559 | 1.71 | schematic | met |
+| bbm_top_plates | ≥ 1 ns |  | 59.7 | 59.5 | 59.61 | 59.75 | schematic | met |
+| bbm_input_plates | ≥ 1 ns |  | 49.78 | 49.63 | 49.7 | 49.81 | schematic | met |
+| drive_decode | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic | met |
+| drive_sequence | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic | met |
+| drive_reset_state | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic | met |
+| frame_mismatch | ≤ 2 mV |  | 2.228 |  |  |  | extracted core, other blocks schematic (sigma of 8 samples) | stretch missed |
+| frame_mismatch, schematic | | | 6.421 |  |  |  | schematic (sigma of 8 samples) | stretch missed on the schematic |
 
-The planted fault (a short output cascode, tests/faults/) fails the OTA gain row, as it should. Every row that is not met, and every part not built yet, stands in signoff/pending with its reason.
+The mismatch frame (row frame_mismatch, stretch) repeats one full-scale frame over 8 seeds at tt. Its spread is 2.23 mV with the extracted core and 6.42 mV on the schematic. The two netlists draw different random numbers for the same seed, and 8 samples fix a sigma only to within about a factor of 1.5 either way, so both agree with the 3.8 mV that the OTA offset (1.15 mV sigma, reaching vint about 3.3 times through the reset and the taps) predicts. The offset is untrimmed, as the specification asks, so the spread is stated and not designed away.
+
+Every crossing of the specification's ranges (`make crossings`, crossings/crossings.md, run on commit 512fdf3 with the same circuits) meets every row. The least margins there are 66.0 deg of phase margin at ss_n40C_1v62 with low cap, 60.6 dB of swing gain at fs_125C_1v62 and 1.50 ns of break-before-make gap at ff_n40C_1v98.
+
+## Layout
+
+![korrmac_core layout](layout/korrmac_core.png)
+
+korrmac_core (the OTA, its bias and the 4.0 pF load) is drawn by layout/korrmac_core.py in gdstk from the kit's Magic device generators. It is 104.5 um by 128.0 um, 13372 um² (`korrmac_core.area_um2` of the CI run above). The input pair is a common-centroid array (ABBA over BAAB) with dummies at its ends, in its own well. The output mirror is interdigitated, the folding sinks share one centroid, the nmos and pmos regions sit in their own guard rings, and the load is a 4 by 10 array of the 100 fF unit of the weight array. DRC is clean in the kit's KLayout deck and Magic's full rules, and netgen matches the layout to the schematic. The floorplan and the wiring are described in doc/layout.rst.
 
 ## Ports
 

@@ -47,7 +47,7 @@ Sizes and their reasons are in doc/sizing.rst, the results of the design review 
 
 ## Results
 
-The figures below are from one CI run: `.ci/run` on a clean clone of commit 4779042, on 2026-12-25, 8 cores, empty HOME, 786 s of wall time. `signoff run` gave SIGNOFF OPEN for signoff/korrmac.toml (22 of 29 rows met, and the 7 that failed are the rows of the model, the logic bench and the logic flow, which are not built yet and stand in signoff/pending) and SIGNOFF PASS for signoff/korrmac_core.toml. Both planted faults were caught: the short output cascode fails the swing row, and the crossed finger of the input pair fails LVS of the drawn core. The commits after 4779042 change only documents (README.md, doc/) and doc/results.py, which writes the tables below from that run's build/signoff/korrmac/spec/values.csv.
+The figures below are from one CI run: `.ci/run` on a clean clone of commit 4779042, on 2026-12-25, 8 cores, empty HOME, 786 s of wall time. `signoff run` gave SIGNOFF OPEN for signoff/korrmac.toml (22 of 29 rows met, and the 7 that failed are the rows of the model, the logic bench and the logic flow, which are not built yet and stand in signoff/pending) and SIGNOFF PASS for signoff/korrmac_core.toml. Both planted faults were caught: the short output cascode fails the swing row, and the crossed finger of the input pair fails LVS of the drawn core. The commits after 4779042 change only README.md, doc/layout.rst, doc/sizing.rst, and doc/results.py with its test; doc/results.py writes the tables below from that run's build/signoff/korrmac/spec/values.csv.
 
 korrmac_core is drawn, so every bench that holds it (ota_ac, loop, frame, patterns, fullscale, startup) simulates its extracted netlist, while the array, latch, drivers and logic are schematic. The netlist column says which. signoff labels a bench "schematic" as soon as one of its blocks is, so its own values.csv calls the integrator phase margin and the whole-cell rows schematic although the OTA in them is the extracted core. The offset, swing, noise and operating-margin benches instantiate the OTA and bias schematics, as the specification judges those rows on the schematic. The lines marked "schematic" under a row repeat it with every block schematic, from `signoff sim BENCH --corner C --schematic` runs with the circuits and benches of commit 4779042, one corner each, to show what extraction changes. The target column gives the plan's design targets.
 

@@ -22,37 +22,26 @@ PENDING = ROOT / "signoff" / "pending"
 TARGETS = {"ota_gain": "72", "integrator_pm": "65", "accumulation_error": "4"}
 
 
-def rows_of(path):
-    """Every [[spec]] of a configuration and its includes, with the file it came from."""
+def configuration(path):
+    """Rows, corners and benches of a configuration and its includes; a row of a
+    locked limits file is marked locked."""
     config = tomllib.loads(path.read_text())
-    rows = []
-    if "include" in config:
-        rows += rows_of(ROOT / config["include"])
-    for spec in config.get("spec", []):
-        rows.append(dict(spec, locked=path.name.endswith(".limits.toml")))
-    return rows
+    merged = configuration(ROOT / config["include"]) if "include" in config \
+        else {"rows": [], "corners": [], "benches": []}
+    locked = path.name.endswith(".limits.toml")
+    merged["rows"] += [dict(spec, locked=locked) for spec in config.get("spec", [])]
+    merged["corners"] += [corner["name"] for corner in config.get("corner", [])]
+    merged["benches"] += config.get("bench", [])
+    return merged
 
 
-def corners_of(path):
-    config = tomllib.loads(path.read_text())
-    corners = corners_of(ROOT / config["include"]) if "include" in config else []
-    return corners + [corner["name"] for corner in config.get("corner", [])]
-
-
-def benches_with_core(path):
+def benches_with_core(benches):
     """Benches whose deck includes the drawn core, which signoff then takes from its layout."""
-    config = tomllib.loads(path.read_text())
-    holding = set()
-    for bench in config.get("bench", []):
-        deck = ROOT / bench["deck"] if "deck" in bench else None
-        if deck and "blocks/korrmac_core.spice" in deck.read_text():
-            holding.add(bench["name"])
-    return holding
+    return {bench["name"] for bench in benches
+            if "deck" in bench and "blocks/korrmac_core.spice" in (ROOT / bench["deck"]).read_text()}
 
 
 def pending_rows():
-    if not PENDING.exists():
-        return set()
     return {line.split()[0].split(":")[-1] for line in PENDING.read_text().splitlines()
             if line.startswith("korrmac:spec:")}
 
@@ -107,25 +96,27 @@ def status(row, verdicts, missing, pending):
     return kind + ("met" if all(verdicts) else "missed")
 
 
+def sample_note(found):
+    notes = sorted({note for _, _, note in found.values() if note})
+    return f" ({'; '.join(notes)})" if notes else ""
+
+
 def table(rows, values, schematic, corners, with_core=frozenset(), pending=frozenset()):
     lines = ["| row | limit | target | " + " | ".join(corners) + " | netlist | status |",
              "|---|---|---|" + "---|" * len(corners) + "---|---|"]
     for row in rows:
         found = values.get(row["name"], {})
         shown, verdicts, missing = cells(row, found, corners)
-        notes = sorted({note for _, _, note in found.values() if note})
         netlist = netlist_text(row, {netlist for _, netlist, _ in found.values()}, with_core)
-        netlist += f" ({'; '.join(notes)})" if notes else ""
+        netlist += sample_note(found)
         lines.append(f"| {row['name']} | {limit_text(row)} | {TARGETS.get(row['name'], '')} | "
                      + " | ".join(shown) + f" | {netlist} | {status(row, verdicts, missing, pending)} |")
         if row["name"] in schematic:
             judged = row.get("corners", corners)
             found = {c: v for c, v in schematic[row["name"]].items() if c in judged}
             shown, verdicts, missing = cells(row, found, corners)
-            notes = sorted({note for _, _, note in found.values() if note})
-            netlist = "schematic" + (f" ({'; '.join(notes)})" if notes else "")
             lines.append(f"| {row['name']}, schematic | | | " + " | ".join(shown)
-                         + f" | {netlist} | {status(row, verdicts, missing, pending)} on the schematic |")
+                         + f" | schematic{sample_note(found)} | {status(row, verdicts, missing, pending)} on the schematic |")
     return "\n".join(lines)
 
 
@@ -140,9 +131,9 @@ def main(argv):
     for path in args.schematic:
         for name, found in read_values(path).items():
             schematic.setdefault(name, {}).update(found)
-    rows = rows_of(CONFIG)
-    corners = corners_of(CONFIG)
-    context = dict(with_core=benches_with_core(CONFIG), pending=pending_rows())
+    config = configuration(CONFIG)
+    rows, corners = config["rows"], config["corners"]
+    context = dict(with_core=benches_with_core(config["benches"]), pending=pending_rows())
     print("Rows of the specification:\n")
     print(table([r for r in rows if r["locked"]], values, schematic, corners, **context))
     print("\nRows of the project's own configuration:\n")

@@ -15,7 +15,7 @@ def write_values(path, lines):
 
 
 def row(name):
-    return next(r for r in results.rows_of(results.CONFIG) if r["name"] == name)
+    return next(r for r in results.configuration(results.CONFIG)["rows"] if r["name"] == name)
 
 
 def test_a_miss_at_one_corner_misses_the_row(tmp_path):
@@ -53,7 +53,7 @@ def test_rows_on_benches_with_the_core_say_so(tmp_path):
     values = results.read_values(write_values(tmp_path / "values.csv", [
         f"integrator_pm,{corner},70,deg,schematic" for corner in CORNERS]
         + [f"tail_headroom,{corner},0.5,V,schematic" for corner in CORNERS]))
-    with_core = results.benches_with_core(results.CONFIG)
+    with_core = results.benches_with_core(results.configuration(results.CONFIG)["benches"])
     assert "loop" in with_core and "ota_op" not in with_core
     assert "extracted core, other blocks schematic" in results.table([row("integrator_pm")], values, {}, CORNERS, with_core)
     assert "| schematic |" in results.table([row("tail_headroom")], values, {}, CORNERS, with_core)

@@ -1,0 +1,167 @@
+"""Charge model of the korrmac integrator: vint after each tap, and its noise estimate.
+
+Charge is conserved on the summing node {sum, cfs} and on the floating top plate of the
+weight array. With Cf from cfs to vint, Ctop = 7 Cu on the top plate (plus its wiring Cpt),
+Cps on the summing node, and the OTA holding the summing node at vsum(vint), one tap gives
+
+    Cf (vint' - vint) = s Cb (vin - vcm) + (Ctop + Cpt) vsum(vint')
+                        + (Cf + Cps) (vsum(vint') - vsum(vint)) - q_tap
+
+where Cb is the capacitance of the bits set in the code and s its sign. vsum(vint) is the
+OTA's input as a function of its output, offset and finite gain together. The reset ties
+cfs to vss and cfo to vcm, then lets the summing node settle, so that
+
+    vint0 = vcm + (1 + Cps / Cf) vsum(vint0) - q_reset / Cf.
+"""
+
+import json
+import math
+from bisect import bisect_left
+from dataclasses import asdict, dataclass, field
+
+BOLTZMANN = 1.380649e-23
+TAPS = 8
+BITS = 3
+
+
+@dataclass
+class Parameters:
+    corner: str
+    temp_c: float
+    vcm: float
+    unit_f: float                   # Cu
+    bit_units: list                 # units of bits 0, 1 and 2
+    feedback_units: int             # Cf / Cu
+    top_parasitic_f: float          # Cpt
+    sum_parasitic_f: float          # Cps, with the OTA's input
+    transfer_vint: list             # OTA output, ascending
+    transfer_vsum: list             # OTA input at that output, inp at vss
+    tap_charge_c: dict              # q_tap by sign of the code, "+" and "-"
+    reset_charge_c: float           # q_reset
+    ota_noise_v: float              # closed-loop output noise of the transfer phase, rms
+    notes: dict = field(default_factory=dict)
+
+    @property
+    def cf(self):
+        return self.feedback_units * self.unit_f
+
+    @property
+    def ctop(self):
+        return sum(self.bit_units) * self.unit_f
+
+    def cb(self, code):
+        return sum(units for bit, units in enumerate(self.bit_units) if abs(code) >> bit & 1) * self.unit_f
+
+
+FIELDS = {name for name in Parameters.__dataclass_fields__}
+
+
+def save(parameters, path):
+    with open(path, "w") as handle:
+        json.dump(asdict(parameters), handle, indent=1, sort_keys=True)
+
+
+def load(path):
+    """Parameters from a file written by save; anything missing, extra or not finite fails."""
+    with open(path) as handle:
+        raw = json.load(handle)
+    if not isinstance(raw, dict):
+        raise ValueError(f"{path}: not a parameter set")
+    missing = {name for name in FIELDS if name != "notes"} - set(raw)
+    extra = set(raw) - FIELDS
+    if missing or extra:
+        raise ValueError(f"{path}: missing {sorted(missing)}, unknown {sorted(extra)}")
+    parameters = Parameters(**raw)
+    check(parameters)
+    return parameters
+
+
+def check(p):
+    numbers = [p.temp_c, p.vcm, p.unit_f, p.top_parasitic_f, p.sum_parasitic_f,
+               p.reset_charge_c, p.ota_noise_v, *p.transfer_vint, *p.transfer_vsum]
+    numbers += [p.tap_charge_c[sign] for sign in "+-"]
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in numbers):
+        raise ValueError("parameter not a finite number")
+    if p.unit_f <= 0 or p.feedback_units <= 0 or len(p.bit_units) != BITS or min(p.bit_units) <= 0:
+        raise ValueError("capacitor units must be positive, one count a bit")
+    if p.top_parasitic_f < 0 or p.sum_parasitic_f < 0 or p.ota_noise_v < 0:
+        raise ValueError("parasitics and noise cannot be negative")
+    if len(p.transfer_vint) < 2 or len(p.transfer_vint) != len(p.transfer_vsum):
+        raise ValueError("the OTA transfer needs two or more points")
+    if any(b <= a for a, b in zip(p.transfer_vint, p.transfer_vint[1:])):
+        raise ValueError("the OTA transfer must rise")
+
+
+def vsum(p, vint):
+    """OTA input that holds its output at vint, linear between the simulated points."""
+    xs, ys = p.transfer_vint, p.transfer_vsum
+    if not xs[0] <= vint <= xs[-1]:
+        raise ValueError(f"vint {vint:.4f} V lies outside the OTA transfer {xs[0]:.3f} to {xs[-1]:.3f} V")
+    k = min(max(bisect_left(xs, vint), 1), len(xs) - 1)
+    share = (vint - xs[k - 1]) / (xs[k] - xs[k - 1])
+    return ys[k - 1] + share * (ys[k] - ys[k - 1])
+
+
+def restart(p):
+    """vint after the reset."""
+    vint = p.vcm
+    for _ in range(50):
+        new = p.vcm + (1 + p.sum_parasitic_f / p.cf) * vsum(p, vint) - p.reset_charge_c / p.cf
+        if abs(new - vint) < 1e-9:
+            return new
+        vint = new
+    raise ArithmeticError("reset did not converge")
+
+
+def tap(p, vint, code, vin):
+    """vint after one tap of a signed code (-7 to 7) at the input vin."""
+    sign = -1 if code < 0 else 1
+    signal = sign * p.cb(code) * (vin - p.vcm)
+    charge = p.tap_charge_c["-" if code < 0 else "+"]
+    before = vsum(p, vint)
+    new = vint
+    for _ in range(50):
+        after = vsum(p, new)
+        moved = signal + (p.ctop + p.top_parasitic_f) * after + (p.cf + p.sum_parasitic_f) * (after - before) - charge
+        updated = vint + moved / p.cf
+        if abs(updated - new) < 1e-9:
+            return updated
+        new = updated
+    raise ArithmeticError("tap did not converge")
+
+
+def frame(p, taps, start=None):
+    """vint after each (code, vin) tap of a frame, from the reset level or from start."""
+    vint = restart(p) if start is None else start
+    levels = []
+    for code, vin in taps:
+        vint = tap(p, vint, code, vin)
+        levels.append(vint)
+    return levels
+
+
+def ideal(vcm, taps, gain=1.0 / 28.0):
+    return vcm + gain * sum(code * (vin - vcm) for code, vin in taps)
+
+
+def offset_gain(p):
+    """d vint / d offset over a frame: once through the reset and once a tap through Ctop."""
+    return 1 + p.sum_parasitic_f / p.cf + TAPS * (p.ctop + p.top_parasitic_f) / p.cf
+
+
+def noise(p, temp_c=None):
+    """rms noise at vint after a frame, an estimate, in V, as (kT/C, OTA, total).
+
+    kT/C: the top plate is released twice a tap (from vss and from the summing node), each
+    leaving kT (Ctop + Cpt) of charge variance on Cf, and the reset leaves kT Cf.
+    OTA: each release from the summing node keeps the OTA's input noise on Ctop, and the
+    last sample carries the output noise itself. The closed-loop .noise of the transfer
+    phase gives the output noise; ngspice has no periodic noise analysis, so this is an
+    estimate and not a simulation of the clocked circuit."""
+    kelvin = (p.temp_c if temp_c is None else temp_c) + 273.15
+    kt = BOLTZMANN * kelvin
+    ctop = p.ctop + p.top_parasitic_f
+    ktc = (2 * TAPS * kt * ctop + kt * p.cf) / p.cf ** 2
+    noise_gain = 1 + (ctop + p.sum_parasitic_f) / p.cf
+    ota = TAPS * (ctop / p.cf / noise_gain) ** 2 * p.ota_noise_v ** 2 + p.ota_noise_v ** 2
+    return math.sqrt(ktc), math.sqrt(ota), math.sqrt(ktc + ota)

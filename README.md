@@ -130,6 +130,36 @@ korrmac_core (the OTA, its bias and the 4.0 pF load) is drawn by layout/korrmac_
 
 Slot 0 of a frame is the slot of the first rise of p1 after rst_n rises. rst_n must rise while p1 is low, at least 20 ns before that edge. While rst_n is low the summing node and Cf are tied, vint is parked on vcm and wake is low. The first frame after rst_n is decided at the start of the second, and wake stays low until then.
 
+## Timing
+
+korrmac_ctrl (rtl/korrmac_ctrl.sv) derives every switch control from the four phases, the code and its tap counter. Its testbench, tests/logic/korrmac_ctrl_tb.sv (`make logic`, row logic_bench), checks it against the tables below. A slot is 1000 ns long and the phases divide it into seven parts. top_gnd follows p1e and top_sum follows p2e. An input plate whose magnitude bit is set takes vin on one phase and vcm on the other, and a negative code swaps the two phases. A plate whose bit is clear stays on vcm.
+
+| time in slot (ns) | high phases | top_gnd | top_sum | vin_sel[b], sgn 0 | vcm_sel[b], sgn 0 | vin_sel[b], sgn 1 | vcm_sel[b], sgn 1 |
+|---|---|---|---|---|---|---|---|
+| 0 to 50 | none | 0 | 0 | 0 | 0 | 0 | 0 |
+| 50 to 440 | p1, p1e | 1 | 0 | 1 | 0 | 0 | 1 |
+| 440 to 450 | p1 | 0 | 0 | 1 | 0 | 0 | 1 |
+| 450 to 500 | none | 0 | 0 | 0 | 0 | 0 | 0 |
+| 500 to 940 | p2, p2e | 0 | 1 | 0 | 1 | 1 | 0 |
+| 940 to 950 | p2 | 0 | 0 | 0 | 1 | 1 | 0 |
+| 950 to 1000 | none | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The select columns hold for mag[b] = 1. With mag[b] = 0, vin_sel[b] is 0 and vcm_sel[b] is 1 throughout, for either sign, so a zero code with sgn set behaves as one with sgn clear.
+
+The reset window runs from the fall of p2 in slot 7 to the fall of p2 in slot 0. cf_tie ties cfs to vss and cfo to vcm and parks vint on vcm, and it is high during p1 of slot 0. cfo_join is its complement. cfs_join stays closed, so the summing node is held at vss through cfs and the tie until the fall of p1e, when cfs_join opens and releases it alone. The ties open at the fall of p1, and cfs_join and cfo_join close again. strobe fires the latch in the gap from the fall of p2 in slot 7 to the rise of p1 in slot 0, and wake takes the latch's decision at that rise of p1, so wake holds the decision of the previous frame for the whole of the next frame.
+
+| slot, time in slot (ns) | cf_tie | cfo_join | cfs_join | strobe |
+|---|---|---|---|---|
+| slot 0, 0 to 50 | 0 | 1 | 1 | 1 |
+| slot 0, 50 to 440 | 1 | 0 | 1 | 0 |
+| slot 0, 440 to 450 | 1 | 0 | 0 | 0 |
+| slot 0, 450 to 1000 | 0 | 1 | 1 | 0 |
+| slots 1 to 6, and slot 7 from 0 to 950 | 0 | 1 | 1 | 0 |
+| slot 7, 950 to 1000 | 0 | 1 | 1 | 1 |
+| from the rise of rst_n to the first rise of p1 | 1 | 0 | 1 | 0 |
+
+While rst_n is low, top_gnd, vcm_sel, cf_tie and cfs_join are high and top_sum, vin_sel, cfo_join, strobe and wake are low, whatever the phases and the code. After rst_n rises, cf_tie stays high until the end of p1 of the first slot 0, and no strobe comes before that slot 0. The first slot 0 then runs as in the table, with cfs_join open from the fall of p1e to the fall of p1. wake stays low through the first frame and changes only at the rise of p1 in slot 0 from the second frame on.
+
 ## Use
 
 The project needs `signoff`, the sign-off command of this workplace, besides ngspice, Icarus Verilog, Magic, netgen, KLayout, the SKY130 kit under PDK_ROOT and Python 3 with numpy, matplotlib, pytest and gdstk. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
@@ -138,5 +168,6 @@ The project needs `signoff`, the sign-off command of this workplace, besides ngs
     make test       # unit tests, then signoff run on every configuration in signoff/
     make layout     # the drawn core, build/layout/korrmac_core.gds
     make crossings  # each block's shortest bench at the crossing corners, into crossings/crossings.md
+    make logic      # the logic's testbench and reset test in Icarus: failures, unknown_outputs
 
 `make frame CORNER=ss_n40C_1v62` runs another corner. `make signoff` builds the layout first, and every bench that holds korrmac_core simulates its extracted netlist; `make layout-png` redraws layout/korrmac_core.png. `make crossings` runs outside CI and takes about 20 minutes on three cores (`CROSSINGS_JOBS` sets the number of runs at once); its corners are those that crossings/korrmac_crossings.toml adds to signoff/korrmac.toml. `make sizing` regenerates the gm/ID tables and their plot, and `make stimulus` the frame stimulus in benches/stimulus/, which are generated files.

@@ -115,7 +115,7 @@ Cases from a later reading of the plan
      - The release of rst_n had no timing, so the user and the cell could count different slots as slot 0.
      - major
      - Slot 0 is the slot of the first p1 rise after rst_n rises, and rst_n must rise while p1 is low, at least 20 ns before that edge.
-     - The frame, pattern and start-up benches release rst_n 48 ns before a p1 rise. Releases across the slot are a case of the logic bench (pending ``logic_bench``)
+     - The frame, pattern and start-up benches release rst_n 48 ns before a p1 rise. The logic bench (tests/logic/korrmac_ctrl_tb.sv, row ``logic_bench``) releases rst_n at 7 points across the slot while p1 is low, 5, 30, 460, 480, 600, 945 and 990 ns into it, and checks every output through the next three frames against the README's timing, with slot 0 as the slot of the first p1 rise after the release
 
 Review of the first cut
 -----------------------

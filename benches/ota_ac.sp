@@ -35,6 +35,7 @@ echo "core_current_ua = $&core_current_ua"
 ac dec 20 1 1g
 let gain = db(v(out))
 let phase = 180 / pi * cph(-v(out))
+wrdata ota_bode.txt gain phase
 
 * sentinels stay put if a measure fails
 let gain_db = -1e9

@@ -10,6 +10,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -271,11 +272,14 @@ def main():
     levels = korrmac.frame(p, reference[0].taps)
     errors = [korrmac.frame(p, frame.taps)[-1] - korrmac.ideal(vcm, frame.taps) for frame in reference]
     gain = slope(p)
+    offset_only = replace(p, transfer_vsum=[korrmac.vsum(p, vcm)] * len(p.transfer_vint))
+    gain_term = levels[-1] - korrmac.frame(offset_only, reference[0].taps)[-1]
     ktc, ota, total = korrmac.noise(p)
     print(f"delta_mv = {1e3 * delta:.4f}")
     print(f"error_mv = {1e3 * max(abs(e) for e in errors):.4f}")
     print(f"full_scale_mv = {1e3 * (levels[-1] - vcm):.3f}")
     print(f"ota_gain_db = {20 * math.log10(gain):.2f}")
+    print(f"gain_term_mv = {1e3 * gain_term:.4f}")
     print(f"ota_offset_uv = {1e6 * korrmac.vsum(p, vcm):.2f}")
     print(f"tap_charge_positive_fc = {1e15 * p.tap_charge_c['+']:.4f}")
     print(f"tap_charge_negative_fc = {1e15 * p.tap_charge_c['-']:.4f}")

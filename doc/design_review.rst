@@ -54,7 +54,7 @@ First round
      - The finite-gain term was taken about the wrong level.
      - minor
      - With the reset to vcm the term is about 1 V over the gain, 0.25 mV at 72 dB.
-     - The model's gain term against ``frame.error_mv`` at ss_125C_1v62 (pending ``model``)
+     - ``model.gain_term_mv``, the finite-gain part of the model's +0.4 V frame, at every corner beside ``frame.error_mv``, with the model held to the transistors by row ``model_agreement``
    * - R9
      - The noise basis assumed low-gm sinks, while the sinks carry I0/2 + I2 and their flicker noise dominates.
      - minor
@@ -87,12 +87,12 @@ Second round
      - Opening the cfo gate and cfs on one edge carried charge of the last frame into the next.
      - major
      - The reset order of the plan, with every break before its make in korrmac_drive.
-     - ``frame.restart_spread_mv`` at every corner (row ``restart_spread``), and the model's difference on the same frames (pending ``model``)
+     - ``frame.restart_spread_mv`` at every corner (row ``restart_spread``), and ``model.delta_mv`` over every restart and every tap of the same frames (row ``model_agreement``)
    * - S4
      - Both output stacks needed more than 0.35 V at 125 C at gm/ID of about 10.
      - minor
      - Sinks at gm/ID of about 13, cascodes at 18 or more, mirror at about 12.
-     - ``swing.gain_db`` at ss_125C_1v62 (row ``output_swing_hot``), the 125 C crossings at 1.62 V (crossings/crossings.md, missed at ff, sf and fs, pending ``crossings``), and ``frame.error_mv`` at ss_125C_1v62
+     - ``swing.gain_db`` at ss_125C_1v62 (row ``output_swing_hot``), the 125 C crossings at 1.62 V (crossings/crossings.md, first missed at ff, sf and fs, met at every crossing since F3), and ``frame.error_mv`` at ss_125C_1v62
 
 Cases from a later reading of the plan
 --------------------------------------
@@ -150,7 +150,7 @@ The first cut was read block by block and run from a clean clone, and its frame 
      - The error with mismatch was unknown, while the OTA offset reaches vint about three times over.
      - major
      - None in the circuit, because offsets are untrimmed by specification. The spread is measured and stated.
-     - Row ``frame_mismatch`` (stretch): one full-scale frame over 8 seeds at tt, and the model's offset term against it (pending ``model``)
+     - Row ``frame_mismatch`` (stretch): one full-scale frame over 8 seeds at tt, beside the model's prediction, ``model.offset_gain`` times the sigma of row ``ota_offset`` (datasheet, Error with mismatch)
    * - F5
      - The README said that later commits changed no bench, while a bench script had changed.
      - minor
@@ -159,6 +159,8 @@ The first cut was read block by block and run from a clean clone, and its frame 
 
 Review of the output-mirror change
 ----------------------------------
+
+The plan's blocks and budgets still describe the pfet_01v8_lvt mirror that F3 replaced. The plan is kept as it was reviewed, and the mirror of the design is the one given here and in the sizing document.
 
 The change of F3 (a pfet_01v8 output mirror, and CL cut to 3.2 pF at the time) was reviewed against the specification and the plan by working its headroom, swing, offset, noise, start-up and phase margin through the CI corners and the crossings, with short decks on the kit's models and the project's benches. The review found no blocker or major fault. The diode node stays at 0.40 V or more (0.398 V at sf_n40C_1v62, the slowest pfet), the left nmos cascode keeps 0.17 V above Vdsat there, and the systematic offset stays within ±0.081 mV over ten corners.
 

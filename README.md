@@ -170,7 +170,12 @@ The project needs `signoff`, the sign-off command of this workplace, besides ngs
     make crossings  # each block's shortest bench at the crossing corners, into crossings/crossings.md
     make logic      # the logic's testbench and reset test in Icarus: failures, unknown_outputs
     make flow       # korrmac_ctrl through OpenROAD on sky130hd: slack, routing DRC and antenna counts
+    make model      # the model bench at the four corners, into build/model/
+    make linearity  # every code against the input from the model, into doc/linearity.md and .png
+    make datasheet  # the datasheet's plots and tables from the last signoff run
 
 `make frame CORNER=ss_n40C_1v62` runs another corner. `make signoff` builds the layout first, and every bench that holds korrmac_core simulates its extracted netlist; `make layout-png` redraws layout/korrmac_core.png. `make crossings` runs outside CI and takes about 20 minutes on three cores (`CROSSINGS_JOBS` sets the number of runs at once); its corners are those that crossings/korrmac_crossings.toml adds to signoff/korrmac.toml. `make sizing` regenerates the gm/ID tables and their plot, and `make stimulus` the frame stimulus in benches/stimulus/, which are generated files.
 
 `make flow` runs flow/run.py, which takes korrmac_ctrl through the kit's OpenROAD-flow-scripts on 2 cores in build/flow/ (about 100 s) and then times the routed block with its extracted parasitics, once at ss_n40C_1v60 and once at ff_n40C_1v95, with a 5% derate. It is the `flow` bench of signoff/korrmac.toml. The constraints in flow/korrmac_ctrl.sdc follow the Ports table. They time the register paths of the four phases, the decision input, the recovery and removal of rst_n at the registers on p1 and p1e, and a 5 ns bound from each phase, register or code input to the switch gates and strobe. wake is left untimed. The skew between the switch gates is not timed either, and is left to the break-before-make of the drivers, which the drive bench judges with the RTL's ideal gate delays. flow/korrmac_ctrl.png is generated from the routed GDS by `make flow-png`.
+
+The model (model/korrmac.py) takes its parameters from block simulations that its bench (model/bench.py, the `model` bench of signoff/korrmac.toml) makes at each corner, and is compared there with the reference frames on transistors. `make linearity` reads the parameter files of the last `make signoff` run, or of `make model` with `MODEL_RUN='build/model/*/spec/model'`, and takes under a minute. It runs outside CI, and its table and plot are generated files.

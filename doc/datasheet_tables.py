@@ -31,6 +31,7 @@ PRINTED = {
     "error_mv": ("accumulation error of the model", "mV"),
     "ota_gain_db": ("OTA gain in the model", "dB"),
     "ota_offset_uv": ("OTA systematic offset in the model", "uV"),
+    "gain_term_mv": ("finite-gain part of the +0.4 V frame", "mV"),
     "offset_gain": ("offset gain, vint over OTA offset", ""),
     "noise_ktc_uv": ("kT/C noise at vint", "uVrms"),
     "noise_ota_uv": ("OTA noise at vint", "uVrms"),
@@ -115,7 +116,7 @@ def model_table(models, values, corners):
     lines = [(*PRINTED[key], printed(key)) for key in ("delta_mv", "error_mv")]
     lines.append(("accumulation error on transistors (``accumulation_error``)", "mV",
                   lambda corner: values["accumulation_error"][corner][0]))
-    lines += [(*PRINTED[key], printed(key)) for key in ("ota_gain_db", "ota_offset_uv")]
+    lines += [(*PRINTED[key], printed(key)) for key in ("ota_gain_db", "gain_term_mv", "ota_offset_uv")]
     lines.append(("tap charge, positive code", "fC", charge(lambda p: p.tap_charge_c["+"])))
     lines.append(("tap charge, negative code", "fC", charge(lambda p: p.tap_charge_c["-"])))
     lines.append(("reset charge", "fC", charge(lambda p: p.reset_charge_c)))

@@ -1,0 +1,224 @@
+korrmac datasheet
+=================
+
+korrmac is a charge-domain correlator cell for the wake-up receiver of a low-power radio, in SKY130 1.8 V devices. In every 1 us slot it weighs one baseband sample by a signed 3-bit code and adds the charge to a switched-capacitor integrator. After eight slots a StrongARM latch compares the integrator output vint with the threshold vth, and the logic updates wake at the start of the next frame. Frames follow one another without a gap, so a frame is 8 us long.
+
+The ideal output after the eighth tap is
+
+.. math::
+
+   v_{int} = v_{cm} + \frac{1}{28} \sum_{k=0}^{7} \mathrm{sgn}_k \, \mathrm{mag}_k \, (v_{in,k} - v_{cm})
+
+so a full-scale input of ±0.2 V with code ±7 on every tap gives vcm ± 0.4 V.
+
+Design
+------
+
+The integrator is a PMOS-input folded-cascode OTA with a wide-swing cascode bias and a 4.0 pF load. Its non-inverting input is vss, so the summing node sits at ground and the top-plate switches are single nMOS devices. The weight array holds 1, 2 and 4 units of a 100 fF cap_mim_m3_1 on one shared top plate, and Cf is 28 of the same units. Each input plate takes vin on one phase and vcm on the other, and a negative code swaps the two phases, so the sign costs no second array. The top plate is released from vss (p1e) and from the summing node (p2e) 10 ns before the plates are switched, so the charge injection of the plate switches does not reach Cf.
+
+Between frames Cf is reset. The summing node is tied to vss through cfs, cfo is tied to vcm and vint is parked on vcm during p1 of slot 0. The summing node is released alone at the fall of p1e, and the ties open at the fall of p1. korrmac_drive buffers every switch control with kit standard cells and puts each break at least 1 ns ahead of its make.
+
+.. code-block:: text
+
+                 p1 p1e p2 p2e  rst_n  sgn mag[2:0]
+                        |         |       |
+                  +-----v---------v-------v-----+      +----------------+
+                  | korrmac_ctrl (SystemVerilog)|----->| korrmac_drive  |
+                  +-----------------------------+      +--+-------+--+--+
+                                        decision ^        |       |  |  wake
+         vin ---+   +-----------------------+    |        |switch |  +-----> wake
+         vcm ---+-->| korrmac_array         |<------------+       |clk
+         vth ---+   | Cu 2Cu 4Cu, Cf = 28 Cu|    |                |
+                    +---+---------------+---+    |    +-----------v-------+
+                     sum|               |cfo     +----| korrmac_latch     |
+                    +---v---------------+---+         | StrongARM + SR    |<-- vth
+             vss -->| korrmac_core          |-------->|                   |
+            iref -->| OTA, bias, 4.0 pF     |  vint   +-------------------+
+                    +-----------------------+---------------------------------> vint
+
+The blocks, their sizes and the reasons for them are described in doc/sizing.rst, and the layout of the drawn core in doc/layout.rst.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 20 56
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - one supply
+   * - iref
+     - in
+     - about 0.7 V
+     - 10 uA reference current, pushed in
+   * - vin
+     - in
+     - vcm ± 0.2 V
+     - baseband sample, held for the whole slot
+   * - vcm
+     - in
+     - 0.80 V
+     - zero of the dot product and rest level of vint
+   * - vth
+     - in
+     - vcm to vcm + 0.4 V
+     - wake threshold
+   * - p1, p1e, p2, p2e
+     - in
+     - 0 / vdd
+     - non-overlapping phases of the 1 us slot
+   * - rst_n
+     - in
+     - 0 / vdd
+     - logic reset, active low
+   * - sgn, mag[2:0]
+     - in
+     - 0 / vdd
+     - code of the current sample
+   * - wake
+     - out
+     - 0 / vdd
+     - decision of the last frame
+   * - vint
+     - out
+     - vcm ± 0.4 V
+     - integrator output, for test, at most 50 fF of load
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Event within the 1000 ns slot
+     - Rise (ns)
+     - Fall (ns)
+   * - p1
+     - 50
+     - 450
+   * - p1e
+     - 50
+     - 440
+   * - p2
+     - 500
+     - 950
+   * - p2e
+     - 500
+     - 940
+   * - sgn and mag[2:0] stable
+     - 20 before p1
+     - until p2 falls
+   * - wake registered
+     - at p1 of slot 0
+     -
+
+Slot 0 of a frame is the slot of the first rise of p1 after rst_n rises. rst_n must rise while p1 is low, at least 20 ns before that edge. While rst_n is low the summing node and Cf are tied, vint is parked on vcm and wake is low. The first frame after rst_n is decided at the start of the second, and wake stays low until then. The state of every switch control in every part of the slot is tabulated in the README under Timing, and the logic's testbench checks the RTL against those tables.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Range
+     - Simulated at
+   * - supply vdd
+     - 1.62 to 1.98 V
+     - 1.62, 1.80, 1.98 V
+   * - temperature
+     - -40 to 125 C
+     - -40, 27, 125 C
+   * - process
+     - SKY130 tt, ss, ff, sf, fs
+     - tt, ss, ff, and sf and fs at the crossings
+   * - reference current iref
+     - 10 uA
+     - 10 uA
+   * - source impedance of vin, vcm, vth
+     - 2 kOhm, 1 kOhm, 10 kOhm
+     - as given
+   * - phase and code edges
+     - 2 ns behind 100 Ohm
+     - as given
+   * - load on vint
+     - up to 50 fF
+     - 50 fF
+
+The four corners of the sign-off runs are tt_027C_1v80, ss_n40C_1v62 and ss_125C_1v62 (high resistance and capacitance) and ff_125C_1v98 (low resistance and capacitance). The crossings in crossings/crossings.md add ff, sf and fs at both temperature ends and 1.62 V, ff at -40 C and 1.98 V, and the low-cap and high-cap extremes of the slow and fast corners.
+
+Results
+-------
+
+@@RESULTS_RUN@@
+
+.. include:: datasheet_tables.rst
+
+The model is compared with the transistors at vint after every restart and every tap of the three reference frames, 27 levels in all, and the largest difference is ``model.delta_mv``. The model's own accumulation error and the transistors' (row accumulation_error) differ by less than that, because both take the largest error over the frames' last taps.
+
+Accumulation error
+~~~~~~~~~~~~~~~~~~
+
+.. image:: linearity.png
+   :alt: frame error against input for every code at the four corners, from the model
+
+The error of a frame in which one code is repeated on all eight taps, for every code from -7 to 7 and inputs from vcm - 0.2 V to vcm + 0.2 V, is shown above. The curves come from the model with the parameters of the run above (``make linearity``), and doc/linearity.md lists the largest error at each corner and the points over the 6 mV of the accumulation error row. @@LINEARITY@@
+
+Most of the error is the fixed charge that the top-plate switches leave on Cf at every tap, about 1 fC a tap, which moves vint by the same amount at any input and code. The finite gain of the OTA adds a term proportional to vint - vcm, and the OTA offset reaches vint through the reset and through every tap.
+
+Error with mismatch
+~~~~~~~~~~~~~~~~~~~
+
+The OTA offset is untrimmed. It reaches vint once through the reset and 7/28 of it through each of the eight taps, so vint moves by ``model.offset_gain`` (about 3.1) times the offset. @@MISMATCH@@
+
+Noise
+~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise at vint is an estimate and not a simulation of the clocked circuit. The model adds the kT/C of the top plate, released twice a tap, and of the reset, to the OTA's noise. The OTA part comes from a .noise analysis of the transfer phase in closed loop (Cf and the top plate around the extracted core, 1 kHz to 1 GHz), whose output noise is kept on the top plate at every release and carried by vint at the last sample. @@NOISE@@
+
+OTA
+~~~
+
+.. image:: ota_bode.png
+   :alt: open-loop gain and phase of the extracted core at the four corners
+
+The open-loop gain and phase of the OTA with its bias and the 4.0 pF load, from its extracted layout, with a 70 fF load for the pin and the latch. @@OTA@@
+
+A frame
+~~~~~~~
+
+.. image:: frame.png
+   :alt: vint and wake over the three reference frames at tt_027C_1v80
+
+The three reference frames at tt_027C_1v80 with the extracted core: +0.4 V from code +7 at vin = 1.0 V, -0.4 V from code -7 at vin = 1.0 V, and +0.4 V from code -7 at vin = 0.6 V, against vth = 1.0 V. vint restarts at vcm in slot 0 of each frame, and wake follows the decision of each frame at the start of the next. @@FRAME@@
+
+Supply current and area
+~~~~~~~~~~~~~~~~~~~~~~~
+
+@@POWER_AREA@@
+
+Logic
+-----
+
+The control logic is synthesisable SystemVerilog (rtl/korrmac_ctrl.sv). In the cell's simulations it runs in Icarus through ngspice's d_cosim with ideal bridges, and korrmac_drive's kit cells carry its outputs to the switches. @@LOGIC@@
+
+.. image:: ../flow/korrmac_ctrl.png
+   :alt: korrmac_ctrl routed on sky130hd
+
+Limits of what was simulated
+----------------------------
+
+- The OTA and latch offsets are untrimmed. The spread of the frame error is measured over 8 seeds at tt only, which fixes a sigma to within about a factor of 1.5.
+- The noise is an estimate from .noise and kT/C, as described above. No transient noise was simulated.
+- Only korrmac_core (the OTA, its bias and its load) is drawn and extracted. The weight array, the latch, the drivers and the logic are schematics, with estimated wire loads on the array and latch. The logic runs at zero delay in the cell's simulations, and its routed delays were not put back into them.
+- The rows of the whole cell run the extracted core with the other blocks schematic. The lines marked schematic repeat them with every block schematic.
+- The error against code and input for every code is from the model. On transistors only the reference frames, the eight pattern frames at tt and one full-scale frame over 8 seeds were simulated.
+- Crossings were run on the rows' shortest benches, not on the whole-cell frames at every crossing.

@@ -42,8 +42,10 @@ so a full-scale input of ±0.2 V with code ±7 on every tap gives vcm ± 0.4 V.
 | korrmac_drive | blocks/korrmac_drive.spice | kit standard cells that buffer every switch control |
 | korrmac_ctrl | rtl/korrmac_ctrl.sv, blocks/korrmac_ctrl.spice | control logic, co-simulated in Icarus through d_cosim |
 | korrmac | blocks/korrmac.spice | the cell |
+| model | model/korrmac.py, model/bench.py | charge model of the integrator, with its parameters from block simulations at each corner |
+| flow | flow/ | korrmac_ctrl through the kit's OpenROAD flow on sky130hd |
 
-Sizes and their reasons are in doc/sizing.rst, the results of the design review in doc/design_review.rst, and each design failure met on the way in doc/notes/.
+The datasheet is doc/datasheet.rst. Sizes and their reasons are in doc/sizing.rst, the results of the design review in doc/design_review.rst, and each design failure met on the way in doc/notes/.
 
 ## Results
 

@@ -36,9 +36,11 @@ def configuration(path):
 
 
 def benches_with_core(benches):
-    """Benches whose deck includes the drawn core, which signoff then takes from its layout."""
+    """Benches whose deck includes the drawn core, or whose command lists it among its cells,
+    which signoff then takes from its layout."""
     return {bench["name"] for bench in benches
-            if "deck" in bench and "blocks/korrmac_core.spice" in (ROOT / bench["deck"]).read_text()}
+            if "deck" in bench and "blocks/korrmac_core.spice" in (ROOT / bench["deck"]).read_text()
+            or "korrmac_core" in bench.get("cell", [])}
 
 
 def pending_rows():

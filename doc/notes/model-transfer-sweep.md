@@ -6,7 +6,7 @@ The first model bench took 15 minutes at tt_027C_1v80, seven of them in the deck
 
 ## Cause
 
-The transfer was a DC sweep of the frozen input over 4 mV in 2 uV steps. With a gain near 5600 most points lay with the output on a rail, and every point of the sweep started again from gmin stepping, which the closed-loop noise circuit in the same deck made slow.
+The transfer was a DC sweep of the frozen input over 4 mV in 2 uV steps. With a gain near 5600 most of those points put the output on a rail, and every point started again from gmin stepping. Whether the closed-loop noise circuit in the same deck added to it was not traced.
 
 ## Fix
 

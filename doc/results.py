@@ -48,9 +48,15 @@ def pending_rows():
             if line.startswith("korrmac:spec:")}
 
 
+# command benches that simulate no analog netlist
+LOGIC_BENCHES = {"logic": "RTL in Icarus", "flow": "routed sky130hd cells"}
+
+
 def netlist_text(row, netlists, with_core):
     if not netlists:
         return "none"
+    if row["figure"].split(".")[0] in LOGIC_BENCHES:
+        return LOGIC_BENCHES[row["figure"].split(".")[0]]
     if netlists == {"configured"} or row["figure"].split(".")[0] not in with_core:
         return " and ".join(sorted(netlists)).replace("configured", "extracted core")
     return "extracted core, other blocks schematic"

@@ -17,6 +17,7 @@ import korrmac
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "build" / "signoff" / "korrmac" / "spec" / "model"
 LIMIT_MV = 6.0
+ORDER = ["tt_027C_1v80", "ss_n40C_1v62", "ss_125C_1v62", "ff_125C_1v98"]
 CODES = range(-7, 8)
 STEP_MV = 5
 
@@ -89,12 +90,15 @@ def main(argv):
         print(f"error: no model parameters under {DEFAULT}; run the model bench first", file=sys.stderr)
         return 1
 
-    results = {}
-    for path in files:
-        p = korrmac.load(path)
-        results[p.corner] = sweep(p)
-    text = table(results, [str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-                           for path in files])
+    loaded = [korrmac.load(path) for path in files]
+    loaded.sort(key=lambda p: (ORDER.index(p.corner) if p.corner in ORDER else len(ORDER), p.corner))
+    results = {p.corner: sweep(p) for p in loaded}
+    folders = {path.parent.parent for path in files}
+    shown = folders.pop() if len(folders) == 1 else None
+    if shown is not None and shown.is_relative_to(ROOT):
+        shown = shown.relative_to(ROOT)
+    sources = [f"CORNER/model_parameters.json under {shown}"] if shown else [str(path) for path in files]
+    text = table(results, sources)
     print(text, end="")
     if args.table:
         args.table.write_text(text)

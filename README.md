@@ -49,9 +49,9 @@ The datasheet is doc/datasheet.rst. Sizes and their reasons are in doc/sizing.rs
 
 ## Results
 
-The figures below are from one CI run: `.ci/run` on a clean clone of commit 4779042, on 2026-12-25, 8 cores, empty HOME, 786 s of wall time. `signoff run` gave SIGNOFF OPEN for signoff/korrmac.toml (22 of 29 rows met, and the 7 that failed are the rows of the model, the logic bench and the logic flow, which are not built yet and stand in signoff/pending) and SIGNOFF PASS for signoff/korrmac_core.toml. Both planted faults were caught: the short output cascode fails the swing row, and the crossed finger of the input pair fails LVS of the drawn core. The commits after 4779042 change only README.md, doc/layout.rst, doc/sizing.rst, and doc/results.py with its test; doc/results.py writes the tables below from that run's build/signoff/korrmac/spec/values.csv.
+The figures below are from one CI run: `.ci/run` on a clean clone of commit 104f85c, on 2026-12-25, 8 cores, empty HOME, 1744 s of wall time. `signoff run` gave SIGNOFF PASS for signoff/korrmac.toml (29 of 29 rows met) and for signoff/korrmac_core.toml, and signoff/pending was empty. All four planted faults were caught: the short output cascode fails the swing row (55.3 dB), the missing feedback unit fails the accumulation error row (16.8 to 18.1 mV), the copied vcm select of the logic fails the logic bench (3562 failures), and the crossed finger of the input pair fails LVS of the drawn core. The missing feedback unit also moves the model: the model bench, run once with that patch at tt outside CI, prints a full-scale step of 411.4 mV instead of 396.7 mV and an error of 17.2 mV, and still agrees with the transistors within 0.48 mV because it reads Cf from the netlist. The commits after 104f85c change only documents, doc/results.py and doc/datasheet_tables.py, model/linearity.py and the generated tables and plots. doc/results.py writes the tables below from that run's build/signoff/korrmac/spec/values.csv, and the datasheet (doc/datasheet.rst) holds the same rows with the model's figures beside them.
 
-korrmac_core is drawn, so every bench that holds it (ota_ac, loop, frame, patterns, fullscale, startup) simulates its extracted netlist, while the array, latch, drivers and logic are schematic. The netlist column says which. signoff labels a bench "schematic" as soon as one of its blocks is, so its own values.csv calls the integrator phase margin and the whole-cell rows schematic although the OTA in them is the extracted core. The offset, swing, noise and operating-margin benches instantiate the OTA and bias schematics, as the specification judges those rows on the schematic. The lines marked "schematic" under a row repeat it with every block schematic, from `signoff sim BENCH --corner C --schematic` runs with the circuits and benches of commit 4779042, one corner each, to show what extraction changes. The target column gives the plan's design targets.
+korrmac_core is drawn, so every bench that holds it (ota_ac, loop, frame, patterns, fullscale, startup and model) simulates its extracted netlist, while the array, latch, drivers and logic are schematic. The netlist column says which. signoff labels a bench "schematic" as soon as one of its blocks is, so its own values.csv calls the integrator phase margin, the whole-cell rows and the model row schematic although the OTA in them is the extracted core. The offset, swing, noise and operating-margin benches instantiate the OTA and bias schematics, as the specification judges those rows on the schematic. The lines marked "schematic" under a row repeat it with every block schematic, from one `signoff sim --schematic --samples 0` run of the benches ota_ac, loop, startup, frame, model and patterns with the circuits and benches of commit 104f85c, to show what extraction changes. The target column gives the plan's design targets. The logic rows run the RTL in Icarus and the routed standard cells, and no corner of the cell bears on them.
 
 Rows of the specification:
 
@@ -75,13 +75,14 @@ Rows of the specification:
 | supply_current, schematic | | | 99.95 |  |  |  | schematic | met on the schematic |
 | startup | ≤ 10 us |  | 1.9 | 1.9 | 1.9 | 1.9 | extracted core, other blocks schematic | met |
 | startup, schematic | | | 1.9 | 1.9 | 1.9 | 1.9 | schematic | met on the schematic |
-| model_agreement | ≤ 1.5 mV |  |  |  |  |  | none | not built, pending |
-| logic_bench | ≤ 0 |  |  |  |  |  | none | not built, pending |
-| logic_reset | ≤ 0 |  |  |  |  |  | none | not built, pending |
-| flow_setup_slack | ≥ 0 ns |  |  |  |  |  | none | not built, pending |
-| flow_hold_slack | ≥ 0 ns |  |  |  |  |  | none | not built, pending |
-| flow_drc | ≤ 0 |  |  |  |  |  | none | not built, pending |
-| flow_antenna | ≤ 0 |  |  |  |  |  | none | not built, pending |
+| model_agreement | ≤ 1.5 mV |  | 0.4731 | 0.3073 | 1.094 | 0.4502 | extracted core, other blocks schematic | met |
+| model_agreement, schematic | | | 0.4383 | 0.299 | 1.104 | 0.2925 | schematic | met on the schematic |
+| logic_bench | ≤ 0 |  | 0 |  |  |  | RTL in Icarus | met |
+| logic_reset | ≤ 0 |  | 0 |  |  |  | RTL in Icarus | met |
+| flow_setup_slack | ≥ 0 ns |  | 2.004 |  |  |  | routed sky130hd cells | met |
+| flow_hold_slack | ≥ 0 ns |  | 0.291 |  |  |  | routed sky130hd cells | met |
+| flow_drc | ≤ 0 |  | 0 |  |  |  | routed sky130hd cells | met |
+| flow_antenna | ≤ 0 |  | 0 |  |  |  | routed sky130hd cells | met |
 
 Rows of the project's own configuration:
 
@@ -103,9 +104,10 @@ Rows of the project's own configuration:
 | drive_sequence | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic | met |
 | drive_reset_state | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic | met |
 | frame_mismatch | ≤ 2 mV |  | 2.228 |  |  |  | extracted core, other blocks schematic (sigma of 8 samples) | stretch missed |
-| frame_mismatch, schematic | | | 6.421 |  |  |  | schematic (sigma of 8 samples) | stretch missed on the schematic |
 
-The mismatch frame (row frame_mismatch, stretch) repeats one full-scale frame over 8 seeds at tt. Its spread is 2.23 mV with the extracted core and 6.42 mV on the schematic. The two netlists draw different random numbers for the same seed, and 8 samples fix a sigma only to within about a factor of 1.5 either way, so both agree with the 3.8 mV that the OTA offset (1.15 mV sigma, reaching vint about 3.3 times through the reset and the taps) predicts. The offset is untrimmed, as the specification asks, so the spread is stated and not designed away.
+The model (model/korrmac.py) agrees with the transistors within 0.47, 0.31, 1.09 and 0.45 mV at vint over every restart and tap of the reference frames at the four corners (row model_agreement). It predicts a spread of 3.59 mV for the error of a full-scale frame at tt, from its offset gain of 3.11 and the 1.152 mV offset sigma of row ota_offset. The mismatch frames (row frame_mismatch, stretch) give 2.23 mV with the extracted core. The earlier all-schematic run of commit 4779042, with the same circuits, gave 6.42 mV. Eight samples fix a sigma only to within about a factor of 1.5 either way, so both agree with the prediction. The offset is untrimmed, as the specification asks, so the spread is stated and not designed away. The noise at vint is estimated at 116 to 186 uVrms over the corners, from kT/C and a .noise analysis of the OTA, because ngspice has no periodic noise analysis.
+
+`make linearity` sweeps every code against the input at each corner with the model and the parameters of the CI run. The largest error is -4.31 mV, at ff_125C_1v98 with code +7 and vin = 1.0 V, and none of the 1215 points at any corner exceeds the 6 mV of the accumulation error row (doc/linearity.md, doc/linearity.png).
 
 Every crossing of the specification's ranges (`make crossings`, crossings/crossings.md, run on commit 512fdf3 with the same circuits) meets every row. The least margins there are 66.0 deg of phase margin at ss_n40C_1v62 with low cap, 60.6 dB of swing gain at fs_125C_1v62 and 1.50 ns of break-before-make gap at ff_n40C_1v98.
 

@@ -20,10 +20,10 @@ STYLE = {
 }
 
 
-def plot(gds, png, width=1000):
+def plot(gds, png, width=1000, style=STYLE, margin=2):
     layout = db.Layout()
     layout.read(str(gds))
-    box = layout.top_cell().dbbox().enlarged(2, 2)
+    box = layout.top_cell().dbbox().enlarged(margin, margin)
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -34,13 +34,13 @@ def plot(gds, png, width=1000):
     node = view.begin_layers()
     while not node.at_end():
         props = node.current()
-        style = STYLE.get((props.source_layer, props.source_datatype))
-        props.visible = style is not None
-        if style:
-            colour = 0xff000000 | style[0]
+        shown = style.get((props.source_layer, props.source_datatype))
+        props.visible = shown is not None
+        if shown:
+            colour = 0xff000000 | shown[0]
             props.fill_color = colour
             props.frame_color = colour
-            props.dither_pattern = style[1]
+            props.dither_pattern = shown[1]
         node.next()
 
     height = int(width * box.height() / box.width())

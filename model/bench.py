@@ -205,17 +205,13 @@ def calibration_frame(vcm):
 def fit_charges(p, rows):
     """q_reset and q_tap of each sign from the steps of the zero-input frame."""
     restart = level(rows, frames.restart_times_ns(1)[0])
-    reset = p.cf * (p.vcm - restart) + (p.cf + p.sum_parasitic_f) * korrmac.vsum(p, restart)
     charges = {"+": [], "-": []}
     previous = restart
     for slot, (code, _) in enumerate(calibration_frame(p.vcm).taps[:4]):
         now = level(rows, frames.slot_start_ns(0, slot) + frames.SAMPLE_NS)
-        after, before = korrmac.vsum(p, now), korrmac.vsum(p, previous)
-        q = ((p.ctop + p.top_parasitic_f) * after + (p.cf + p.sum_parasitic_f) * (after - before)
-             - p.cf * (now - previous))
-        charges["-" if code < 0 else "+"].append(q)
+        charges["-" if code < 0 else "+"].append(korrmac.tap_charge(p, previous, now))
         previous = now
-    return reset, {sign: sum(q) / len(q) for sign, q in charges.items()}
+    return korrmac.reset_charge(p, restart), {sign: sum(q) / len(q) for sign, q in charges.items()}
 
 
 def compare(p, reference, rows):

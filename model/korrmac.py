@@ -130,6 +130,18 @@ def tap(p, vint, code, vin):
     raise ArithmeticError("tap did not converge")
 
 
+def tap_charge(p, vint, after):
+    """q_tap of a tap at zero input that took vint to after, the tap equation solved for q."""
+    moved_sum = vsum(p, after)
+    return ((p.ctop + p.top_parasitic_f) * moved_sum + (p.cf + p.sum_parasitic_f) * (moved_sum - vsum(p, vint))
+            - p.cf * (after - vint))
+
+
+def reset_charge(p, vint0):
+    """q_reset that leaves vint at vint0 after the reset, the reset equation solved for q."""
+    return p.cf * (p.vcm - vint0) + (p.cf + p.sum_parasitic_f) * vsum(p, vint0)
+
+
 def frame(p, taps, start=None):
     """vint after each (code, vin) tap of a frame, from the reset level or from start."""
     vint = restart(p) if start is None else start

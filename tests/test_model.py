@@ -87,3 +87,11 @@ def test_truncated_parameter_file_fails(tmp_path):
     path.write_text(path.read_text()[:40])
     with pytest.raises(ValueError):
         korrmac.load(path)
+
+
+def test_fitted_charges_give_back_the_levels_they_came_from():
+    p = replace(ideal_parameters(), transfer_vsum=[2e-4, -1.6e-4], sum_parasitic_f=180e-15, top_parasitic_f=15e-15)
+    p = replace(p, reset_charge_c=korrmac.reset_charge(p, 0.7995))
+    assert korrmac.restart(p) == pytest.approx(0.7995, abs=1e-9)
+    p = replace(p, tap_charge_c={"+": korrmac.tap_charge(p, 0.80, 0.7997), "-": 0.0})
+    assert korrmac.tap(p, 0.80, 7, 0.8) == pytest.approx(0.7997, abs=1e-9)

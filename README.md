@@ -49,7 +49,7 @@ The datasheet is doc/datasheet.rst. Sizes and their reasons are in doc/sizing.rs
 
 ## Results
 
-The figures below are from one CI run: `.ci/run` on a clean clone of commit 104f85c, on 2026-12-25, 8 cores, empty HOME, 1744 s of wall time. `signoff run` gave SIGNOFF PASS for signoff/korrmac.toml (29 of 29 rows met) and for signoff/korrmac_core.toml, and signoff/pending was empty. All four planted faults were caught: the short output cascode fails the swing row (55.3 dB), the missing feedback unit fails the accumulation error row (16.8 to 18.1 mV), the copied vcm select of the logic fails the logic bench (3562 failures), and the crossed finger of the input pair fails LVS of the drawn core. The missing feedback unit also moves the model: the model bench, run once with that patch at tt outside CI, prints a full-scale step of 411.4 mV instead of 396.7 mV and an error of 17.2 mV, and still agrees with the transistors within 0.48 mV because it reads Cf from the netlist. The commits after 104f85c change only documents and notes, the table and plot generators (doc/results.py, doc/datasheet_tables.py, model/linearity.py, layout/plot_core.py and flow/plot.py, none of which CI runs apart from the unit tests of the first two) and the generated tables and plots. CI was not run again on them, and the unit tests pass on the last commit. doc/results.py writes the tables below from that run's build/signoff/korrmac/spec/values.csv, and the datasheet (doc/datasheet.rst) holds the same rows with the model's figures beside them.
+The figures below are from one CI run: `.ci/run` on a clean clone of commit 104f85c, on 2026-12-25, 8 cores, empty HOME, 1744 s of wall time. `signoff run` gave SIGNOFF PASS for signoff/korrmac.toml (29 of 29 rows met) and for signoff/korrmac_core.toml, and signoff/pending was empty. All four planted faults were caught: the short output cascode fails the swing row (55.3 dB), the missing feedback unit fails the accumulation error row (16.8 to 18.1 mV), the copied vcm select of the logic fails the logic bench (3562 failures), and the crossed finger of the input pair fails LVS of the drawn core. The missing feedback unit also moves the model: the model bench, run once with that patch at tt outside CI, prints a full-scale step of 411.4 mV instead of 396.7 mV and an error of 17.2 mV, and still agrees with the transistors within 0.48 mV because it reads Cf from the netlist. The commits after 104f85c change only documents and notes, the table and plot generators (doc/results.py, doc/datasheet_tables.py, model/linearity.py, layout/plot_core.py and flow/plot.py, none of which CI runs apart from the unit tests of the first two) and the generated tables and plots. A later commit, 12a2571, also changes model/bench.py, which CI runs: its fit of the fixed charges now calls the model's own equations instead of a copy of them. A second `.ci/run` on a clean clone of 12a2571 (1364 s, SIGNOFF PASS for both configurations, every fault caught) gave a values.csv from which doc/results.py and doc/datasheet_tables.py write tables identical to those below. doc/results.py writes the tables below from that run's build/signoff/korrmac/spec/values.csv, and the datasheet (doc/datasheet.rst) holds the same rows with the model's figures beside them.
 
 korrmac_core is drawn, so every bench that holds it (ota_ac, loop, frame, patterns, fullscale, startup and model) simulates its extracted netlist, while the array, latch, drivers and logic are schematic. The netlist column says which. signoff labels a bench "schematic" as soon as one of its blocks is, so its own values.csv calls the integrator phase margin, the whole-cell rows and the model row schematic although the OTA in them is the extracted core. The offset, swing, noise and operating-margin benches instantiate the OTA and bias schematics, as the specification judges those rows on the schematic. The lines marked "schematic" under a row repeat it with every block schematic, from one `signoff sim --schematic --samples 0` run of the benches ota_ac, loop, startup, frame, model and patterns with the circuits and benches of commit 104f85c, to show what extraction changes. The target column gives the plan's design targets. The logic rows run the RTL in Icarus and the routed standard cells, and no corner of the cell bears on them.
 

@@ -70,11 +70,14 @@ xp0c plate0 vcm0_p vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.1
 
 * top-plate switches
 * 1 um lvt is 760 Ohm at 0 V at ss, -40 C, so 1 ns against 0.7 pF, and its channel charge stays small
-* each half-size dummy takes back the charge on the side that floats after the release
+* each half-size dummy takes back the half of its switch's channel charge that lands on one side
 xngnd top gnd_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xngndd top gnd_p top vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* xnsum opens with both sides on charge-holding nodes, so it gets a dummy on each: the
+* top-side half would otherwise be wiped by the next p1e and never reach Cf
 xnsum top sum_n sum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnsumd sum sum_p sum vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnsumt top sum_p top vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * feedback capacitor switches
 * cfs side stays near 0 V, so single nMOS

@@ -2,21 +2,30 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt_027C_1v80
+PYTHON_DEPS := build/python-deps.stamp
+
+# the cheap build, ahead of the targets of mk/
+.DEFAULT_GOAL := all
 
 include $(sort $(wildcard mk/*.mk))
 
 .PHONY: all stimulus test unit signoff frame sizing clean
 
-all: rtl
+all: rtl layout
+
+# python packages of the scripts and tests, into the running interpreter
+$(PYTHON_DEPS): requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(@D) && touch $@
 
 stimulus:
 	$(PYTHON) benches/frames.py
 
 # main job: the reference frames at one corner
-frame: rtl
+frame: rtl layout
 	signoff sim signoff/korrmac.toml frame --corner $(CORNER)
 
-unit:
+unit: $(PYTHON_DEPS)
 	$(PYTHON) -m pytest -q tests sizing/tests
 
 signoff: rtl
@@ -25,7 +34,7 @@ signoff: rtl
 
 test: unit signoff
 
-sizing:
+sizing: $(PYTHON_DEPS)
 	$(PYTHON) sizing/gmid.py
 
 clean:

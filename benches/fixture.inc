@@ -2,9 +2,10 @@
 iiref 0 iref dc 10u
 
 * baseband and threshold behind their source impedances
+.param vcm_source_ohm=1k
 rvin vin_source vin 2k
 vvcm vcm_source 0 0.8
-rvcm vcm_source vcm 1k
+rvcm vcm_source vcm {vcm_source_ohm}
 rvth vth_source vth 10k
 
 * phases, 2 ns edges behind 100 Ohm

@@ -53,6 +53,14 @@ def fullscale():
     return reference()[:1]
 
 
+def code_change():
+    """Code -7 at vin = 1.0 V interleaved with code 0, then the same taps grouped. Each clear of
+    the bits after a negative tap steps the input plates down while the top plate is not driven."""
+    negative, zero = (-7, VCM + 0.2), (0, VCM + 0.2)
+    return [Frame(VCM + 0.2, (negative, zero) * (TAPS // 2)),
+            Frame(VCM + 0.2, (negative,) * (TAPS // 2) + (zero,) * (TAPS // 2))]
+
+
 def near_threshold(rng, vth, offset):
     """A frame of mixed codes whose ideal lands exactly at vth + offset."""
     target = (vth + offset - VCM) / GAIN
@@ -83,10 +91,11 @@ def patterns(seed=20261225):
     return frames
 
 
-SETS = {"reference": reference, "patterns": patterns, "fullscale": fullscale}
+SETS = {"reference": reference, "patterns": patterns, "fullscale": fullscale, "codechange": code_change}
 
-# frames of equal ideal output and opposite code sign, compared for sign_skew_mv
-SKEW_PAIRS = {"reference": (0, 2)}
+# frames of equal ideal output whose errors are compared: opposite code signs, and
+# interleaved against grouped code changes
+PAIRS = {"reference": ("sign_skew_mv", 0, 2), "codechange": ("code_change_mv", 0, 1)}
 
 
 def slot_start_ns(frame, slot):
@@ -228,9 +237,9 @@ def main(argv):
         print(f"error_mv = {worst:.4f}")
         print(f"wake_errors = {wrong}")
         print(f"restart_spread_mv = {spread:.4f}")
-        if argv[2] in SKEW_PAIRS:
-            plus, minus = SKEW_PAIRS[argv[2]]
-            print(f"sign_skew_mv = {1e3 * abs(errors[plus] - errors[minus]):.4f}")
+        if argv[2] in PAIRS:
+            name, first, second = PAIRS[argv[2]]
+            print(f"{name} = {1e3 * abs(errors[first] - errors[second]):.4f}")
         return 0
     print(f"usage: frames.py | frames.py score {'|'.join(SETS)} [WAVEFILE VDD]", file=sys.stderr)
     return 2

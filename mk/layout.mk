@@ -5,7 +5,7 @@ PLOT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/korrmac_core.py
+$(LAYOUT_GDS): layout/korrmac_core.py | $(PYTHON_DEPS)
 	$(PYTHON) layout/korrmac_core.py
 
 # rewrites the committed picture, so CI never runs it

@@ -134,3 +134,24 @@ def test_command_line(tmp_path):
 def test_committed_stimulus_is_current():
     for name, make in frames.SETS.items():
         assert (frames.STIMULUS / f"{name}.inc").read_text() == frames.stimulus(make())
+
+
+def test_code_change_frames_have_one_ideal_and_differ_in_order():
+    interleaved, grouped = frames.code_change()
+    assert interleaved.ideal() == pytest.approx(grouped.ideal(), abs=1e-12)
+    assert interleaved.ideal() == pytest.approx(0.6, abs=1e-12)
+    assert sorted(interleaved.taps) == sorted(grouped.taps)
+    assert [code for code, _ in interleaved.taps] == [-7, 0] * 4
+    assert not interleaved.wake() and not grouped.wake()
+
+
+def test_code_change_difference_in_both_orders(tmp_path):
+    pair = frames.code_change()
+    script = Path(frames.__file__)
+    for errors in ([0.0009, 0.0002], [0.0002, 0.0009]):
+        path = tmp_path / "frame_wave.txt"
+        write_wave(path, wave(pair, errors, [0, 0]))
+        done = subprocess.run([sys.executable, script, "score", "codechange", path, str(VDD)],
+                              capture_output=True, text=True, check=True)
+        assert "code_change_mv = 0.7000" in done.stdout
+        assert "sign_skew_mv" not in done.stdout

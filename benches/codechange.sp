@@ -1,0 +1,14 @@
+korrmac code -7 interleaved with code 0, against the same taps grouped
+.include $ROOT/blocks/korrmac_core.spice
+.include $ROOT/blocks/korrmac.spice
+.include $ROOT/benches/stimulus/codechange.inc
+.include $ROOT/benches/fixture.inc
+vdd vdd 0 {vdd}
+
+.control
+set num_threads=1
+save vint wake
+tran 0.5n 17.6u
+wrdata frame_wave.txt v(vint) v(wake)
+.endc
+.end

@@ -25,6 +25,9 @@ module korrmac_ctrl (
     logic       reset_window;
     logic       strobed;
     logic       cfs_release;
+    logic       ground_set;
+    logic       ground_clear;
+    logic       ground_hold;
 
     // tap counter
     // It resets to 7 so that the first rise of p1 after rst_n opens slot 0.
@@ -75,9 +78,31 @@ module korrmac_ctrl (
         else if (strobed)
             wake <= decision;
 
+    // top plate hold, from the fall of p2 to the rise of p1e
+    // The input plates change code in this gap, and a top plate left floating
+    // can be pulled below vss and leak the summing node through its off switch.
+    // Each flop moves on its own edge, so only one input of the xor changes at
+    // a time. Both reset to a held plate, and the set flop loads its reset
+    // value if the release meets the fall of p2.
+    always_ff @(negedge p2 or negedge rst_n)
+        if (!rst_n)
+            ground_set <= 1'b1;
+        else
+            ground_set <= !ground_clear;
+
+    always_ff @(posedge p1e or negedge rst_n)
+        if (!rst_n)
+            ground_clear <= 1'b0;
+        else
+            ground_clear <= ground_set;
+
+    assign ground_hold = ground_set ^ ground_clear;
+
     // top plates
-    assign top_gnd = p1e || !rst_n;
-    assign top_sum = p2e && rst_n;
+    // p1e rises ahead of the hold's fall, so top_gnd has no gap there. top_sum
+    // waits for the hold to clear, which it has not after a release during p2e.
+    assign top_gnd = p1e || ground_hold || !rst_n;
+    assign top_sum = p2e && !ground_hold && rst_n;
 
     // input plates, phases swapped for a negative code
     always_comb

@@ -36,13 +36,13 @@ module korrmac_ctrl_tb;
     // {top_gnd, top_sum, vin_sel and vcm_sel of a bit with mag set for sgn 0, the same for sgn 1}
     function automatic logic [5:0] slot_row(int part);
         case (part)
-            LEAD_GAP: return 6'b00_00_00;
+            LEAD_GAP: return 6'b10_00_00;
             P1E_HIGH: return 6'b10_10_01;
             P1_TAIL:  return 6'b00_10_01;
             MID_GAP:  return 6'b00_00_00;
             P2E_HIGH: return 6'b01_01_10;
             P2_TAIL:  return 6'b00_01_10;
-            default:  return 6'b00_00_00;
+            default:  return 6'b10_00_00;
         endcase
     endfunction
 
@@ -162,7 +162,7 @@ module korrmac_ctrl_tb;
 
     function automatic logic [12:0] expected(int part);
         logic [5:0] row;
-        logic [1:0] plate;
+        logic [1:0] plate, top;
         logic [2:0] vin, vcm;
         logic       tie, sum_join, strobe_model;
         int         slot;
@@ -177,6 +177,9 @@ module korrmac_ctrl_tb;
             vcm[b] = plate[0];
         end
 
+        // top plates held on vss from the release to the first p1e
+        top = index == -1 ? 2'b10 : row[5:4];
+
         slot = index < 0 ? -1 : index % 8;
 
         // held from the release through p1 of the first slot 0
@@ -190,7 +193,7 @@ module korrmac_ctrl_tb;
         strobe_model = (slot == 7 && part == END_GAP) ||
                        (slot == 0 && index >= 8 && part == LEAD_GAP);
 
-        return {row[5:4], vin, vcm, sum_join, !tie, tie, strobe_model, wake_model};
+        return {top, vin, vcm, sum_join, !tie, tie, strobe_model, wake_model};
     endfunction
 
     task automatic check();

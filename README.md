@@ -136,17 +136,17 @@ Slot 0 of a frame is the slot of the first rise of p1 after rst_n rises. rst_n m
 
 ## Timing
 
-korrmac_ctrl (rtl/korrmac_ctrl.sv) derives every switch control from the four phases, the code and its tap counter. Its testbench, tests/logic/korrmac_ctrl_tb.sv (`make logic`, row logic_bench), checks it against the tables below. A slot is 1000 ns long and the phases divide it into seven parts. top_gnd follows p1e and top_sum follows p2e. An input plate whose magnitude bit is set takes vin on one phase and vcm on the other, and a negative code swaps the two phases. A plate whose bit is clear stays on vcm.
+korrmac_ctrl (rtl/korrmac_ctrl.sv) derives every switch control from the four phases, the code and its tap counter. Its testbench, tests/logic/korrmac_ctrl_tb.sv (`make logic`, row logic_bench), checks it against the tables below. A slot is 1000 ns long and the phases divide it into seven parts. top_sum follows p2e. top_gnd is high from the fall of p2 to the fall of p1e in the next slot, so the top plates of the weight array are held on vss while the code changes between slots. They move from the summing node to vss in the 10 ns between the falls of p2e and p2. An input plate whose magnitude bit is set takes vin on one phase and vcm on the other, and a negative code swaps the two phases. A plate whose bit is clear stays on vcm.
 
 | time in slot (ns) | high phases | top_gnd | top_sum | vin_sel[b], sgn 0 | vcm_sel[b], sgn 0 | vin_sel[b], sgn 1 | vcm_sel[b], sgn 1 |
 |---|---|---|---|---|---|---|---|
-| 0 to 50 | none | 0 | 0 | 0 | 0 | 0 | 0 |
+| 0 to 50 | none | 1 | 0 | 0 | 0 | 0 | 0 |
 | 50 to 440 | p1, p1e | 1 | 0 | 1 | 0 | 0 | 1 |
 | 440 to 450 | p1 | 0 | 0 | 1 | 0 | 0 | 1 |
 | 450 to 500 | none | 0 | 0 | 0 | 0 | 0 | 0 |
 | 500 to 940 | p2, p2e | 0 | 1 | 0 | 1 | 1 | 0 |
 | 940 to 950 | p2 | 0 | 0 | 0 | 1 | 1 | 0 |
-| 950 to 1000 | none | 0 | 0 | 0 | 0 | 0 | 0 |
+| 950 to 1000 | none | 1 | 0 | 0 | 0 | 0 | 0 |
 
 The select columns hold for mag[b] = 1. With mag[b] = 0, vin_sel[b] is 0 and vcm_sel[b] is 1 throughout, for either sign, so a zero code with sgn set behaves as one with sgn clear.
 
@@ -162,7 +162,7 @@ The reset window runs from the fall of p2 in slot 7 to the fall of p2 in slot 0.
 | slot 7, 950 to 1000 | 0 | 1 | 1 | 1 |
 | from the rise of rst_n to the first rise of p1 | 1 | 0 | 1 | 0 |
 
-While rst_n is low, top_gnd, vcm_sel, cf_tie and cfs_join are high and top_sum, vin_sel, cfo_join, strobe and wake are low, whatever the phases and the code. After rst_n rises, cf_tie stays high until the end of p1 of the first slot 0, and no strobe comes before that slot 0. The first slot 0 then runs as in the table, with cfs_join open from the fall of p1e to the fall of p1. wake stays low through the first frame and changes only at the rise of p1 in slot 0 from the second frame on.
+While rst_n is low, top_gnd, vcm_sel, cf_tie and cfs_join are high and top_sum, vin_sel, cfo_join, strobe and wake are low, whatever the phases and the code. After rst_n rises, top_gnd stays high and top_sum low until the first rise of p1e. cf_tie stays high until the end of p1 of the first slot 0, and no strobe comes before that slot 0. The first slot 0 then runs as in the table, with cfs_join open from the fall of p1e to the fall of p1. wake stays low through the first frame and changes only at the rise of p1 in slot 0 from the second frame on.
 
 ## Use
 

@@ -233,13 +233,16 @@ let vs = v(vdd)[0]
 define bad(level, expect) abs(level - expect*vs) gt 0.1*vs
 define pair(gate_n, gate_p, expect) bad(gate_n, expect) + bad(gate_p, 1 - expect)
 
-* held in reset, ties kept through p1 of the first slot 0
+* held in reset, top plates kept on vss until the first p1e and the ties
+* through p1 of the first slot 0
 let k = 500
 let reset_errors = pair(gnd_n[k], gnd_p[k], 1) + pair(sum_n[k], sum_p[k], 0)
 + + pair(vin2_n[k], vin2_p[k], 0) + pair(vin1_n[k], vin1_p[k], 0) + pair(vin0_n[k], vin0_p[k], 0)
 + + pair(vcm2_n[k], vcm2_p[k], 1) + pair(vcm1_n[k], vcm1_p[k], 1) + pair(vcm0_n[k], vcm0_p[k], 1)
 + + pair(cfs_n[k], cfs_p[k], 1) + pair(cfo_n[k], cfo_p[k], 0) + pair(tie_n[k], tie_p[k], 1)
 + + bad(clk[k], 0) + bad(wake[k], 0)
+let k = 1025
+let reset_errors = reset_errors + pair(gnd_n[k], gnd_p[k], 1) + pair(sum_n[k], sum_p[k], 0)
 let tie_hold_min = vecmin(tie_n[500,1440])
 let cfo_hold_max = vecmax(cfo_n[500,1440])
 
@@ -260,7 +263,8 @@ while s lt 16
     let a2 = $at eq 750
     let sel = (1 - sg)*a1 + sg*a2
     let other = sg*a1 + (1 - sg)*a2
-    let decode_errors = decode_errors + pair(gnd_n[k], gnd_p[k], a1) + pair(sum_n[k], sum_p[k], a2)
+    let gnd_e = a1 + ($at eq 975)
+    let decode_errors = decode_errors + pair(gnd_n[k], gnd_p[k], gnd_e) + pair(sum_n[k], sum_p[k], a2)
     + + pair(vin2_n[k], vin2_p[k], m2*sel) + pair(vcm2_n[k], vcm2_p[k], 1 - m2*(1 - other))
     + + pair(vin1_n[k], vin1_p[k], m1*sel) + pair(vcm1_n[k], vcm1_p[k], 1 - m1*(1 - other))
     + + pair(vin0_n[k], vin0_p[k], m0*sel) + pair(vcm0_n[k], vcm0_p[k], 1 - m0*(1 - other))

@@ -22,7 +22,7 @@ set_input_delay -clock p1 -min 400 [get_ports rst_n]
 
 # The release may meet the fall of p2. The registers on p2 load the value
 # that they hold in reset, so recovery and removal are not checked there.
-set_false_path -from [get_ports rst_n] -to [get_pins -of_objects [get_cells {reset_window* strobed*}] -filter "direction == input"]
+set_false_path -from [get_ports rst_n] -to [get_pins -of_objects [get_cells {reset_window* strobed* ground_set*}] -filter "direction == input"]
 
 # switch gates and strobe
 # Each must follow the phase edge, register or code that moves it within 5 ns,

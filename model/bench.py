@@ -196,22 +196,58 @@ def level(rows, t_ns):
     return frames.value_at(rows, t_ns * 1e-9)[0]
 
 
-def calibration_frame(vcm):
-    """Zero input: +7, -7, +7, -7, so that every tap's step is its fixed charge."""
-    codes = [7, -7, 7, -7, 0, 0, 0, 0]
-    return frames.Frame(vcm + 0.2, tuple((code, vcm) for code in codes))
+# zero input, so that every step is a fixed charge. Slot 0 is +7 in one frame and -7 in
+# the other, and the later slots hold both signs.
+CALIBRATION_CODES = ([7, 7, -7, -7, 7, -7, 0, 0], [-7, -7, 7, 7, -7, 7, 0, 0])
+
+# the second frame is needed up to its first tap only
+CALIBRATION_STOP_NS = frames.slot_start_ns(1, 1)
 
 
-def fit_charges(p, rows):
-    """q_reset and q_tap of each sign from the steps of the zero-input frame."""
-    restart = level(rows, frames.restart_times_ns(1)[0])
-    charges = {"+": [], "-": []}
-    previous = restart
-    for slot, (code, _) in enumerate(calibration_frame(p.vcm).taps[:4]):
-        now = level(rows, frames.slot_start_ns(0, slot) + frames.SAMPLE_NS)
-        charges["-" if code < 0 else "+"].append(korrmac.tap_charge(p, previous, now))
-        previous = now
-    return korrmac.reset_charge(p, restart), {sign: sum(q) / len(q) for sign, q in charges.items()}
+def calibration_frames(vcm, codes=CALIBRATION_CODES):
+    return [frames.Frame(vcm + 0.2, tuple((code, vcm) for code in row)) for row in codes]
+
+
+def fit_charges(p, calibration, rows, stop_ns):
+    """q_reset, and q_first and q_tap of each sign, from the zero-input frames run back to
+    back from one reset, using every tap sampled before stop_ns.
+
+    q_reset comes from the first restart. Each frame restarts from its own reset, so slot 0
+    of each frame gives q_first, and the later slots with a code give q_tap."""
+    restarts = frames.restart_times_ns(len(calibration))
+    first, later = {"+": [], "-": []}, {"+": [], "-": []}
+    for f, frame in enumerate(calibration):
+        if restarts[f] > stop_ns:
+            break
+        previous = level(rows, restarts[f])
+        for slot, (code, _) in enumerate(frame.taps):
+            t = frames.slot_start_ns(f, slot) + frames.SAMPLE_NS
+            if t > stop_ns:
+                break
+            now = level(rows, t)
+            if code:
+                found = first if slot == 0 else later
+                found["-" if code < 0 else "+"].append(korrmac.tap_charge(p, previous, now))
+            previous = now
+
+    means = []
+    for name, found in (("first-tap", first), ("tap", later)):
+        empty = [sign for sign, q in found.items() if not q]
+        if empty:
+            raise SimulationError(f"calibration gave no {name} charge for sign {', '.join(empty)}")
+        means.append({sign: sum(q) / len(q) for sign, q in found.items()})
+    return korrmac.reset_charge(p, level(rows, restarts[0])), *means
+
+
+def sign_frames(vcm):
+    """Code +1 at vcm + 0.2 V and code -1 at vcm - 0.2 V on every tap, of equal ideal output."""
+    return [[(1, vcm + 0.2)] * korrmac.TAPS, [(-1, vcm - 0.2)] * korrmac.TAPS]
+
+
+def sign_split(p):
+    """Error of the +1 frame less that of the -1 frame."""
+    plus, minus = (korrmac.frame(p, taps)[-1] - korrmac.ideal(p.vcm, taps) for taps in sign_frames(p.vcm))
+    return plus - minus
 
 
 def compare(p, reference, rows):
@@ -220,7 +256,7 @@ def compare(p, reference, rows):
     restart = korrmac.restart(p)
     for f, frame in enumerate(reference):
         worst = max(worst, abs(level(rows, frames.restart_times_ns(len(reference))[f]) - restart))
-        levels = korrmac.frame(p, frame.taps, restart)
+        levels = korrmac.frame(p, frame.taps)
         for slot, value in enumerate(levels):
             t = frames.slot_start_ns(f, slot) + frames.SAMPLE_NS
             worst = max(worst, abs(level(rows, t) - value))
@@ -246,16 +282,19 @@ def main():
         corner=os.environ["SIGNOFF_CORNER"], temp_c=temp, vcm=vcm, unit_f=core["unit_f"],
         bit_units=bits, feedback_units=feedback, top_parasitic_f=wiring["top"],
         sum_parasitic_f=wiring["sum"] + core["input_f"], transfer_vint=vint, transfer_vsum=vsum,
-        tap_charge_c={"+": 0.0, "-": 0.0}, reset_charge_c=0.0, ota_noise_v=core["loop_noise_v"],
-        notes={"noise_band_hz": list(NOISE_BAND)})
+        tap_charge_c={"+": 0.0, "-": 0.0}, first_tap_charge_c={"+": 0.0, "-": 0.0}, reset_charge_c=0.0,
+        ota_noise_v=core["loop_noise_v"], notes={"noise_band_hz": list(NOISE_BAND)})
     korrmac.check(p)
 
-    # fixed charges from the zero-input frame
-    (folder / "calibration.inc").write_text(frames.stimulus([calibration_frame(vcm)]))
-    run(cell_deck(vdd, folder / "calibration.inc", frames.slot_start_ns(0, 4)), "calibration", folder)
-    calibration = frames.read_wave(folder / "frame_wave.txt")
+    # fixed charges from the zero-input frames
+    calibration = calibration_frames(vcm)
+    (folder / "calibration.inc").write_text(frames.stimulus(calibration))
+    run(cell_deck(vdd, folder / "calibration.inc", CALIBRATION_STOP_NS), "calibration", folder)
+    wave = frames.read_wave(folder / "frame_wave.txt")
     (folder / "frame_wave.txt").rename(folder / "calibration_wave.txt")
-    p.reset_charge_c, p.tap_charge_c = fit_charges(p, calibration)
+    fitted = fit_charges(p, calibration, wave, CALIBRATION_STOP_NS)
+    p.reset_charge_c, p.first_tap_charge_c, p.tap_charge_c = fitted
+    korrmac.check(p)
     korrmac.save(p, folder / "model_parameters.json")
 
     # reference frames on transistors
@@ -279,6 +318,9 @@ def main():
     print(f"ota_offset_uv = {1e6 * korrmac.vsum(p, vcm):.2f}")
     print(f"tap_charge_positive_fc = {1e15 * p.tap_charge_c['+']:.4f}")
     print(f"tap_charge_negative_fc = {1e15 * p.tap_charge_c['-']:.4f}")
+    print(f"first_tap_charge_positive_fc = {1e15 * p.first_tap_charge_c['+']:.4f}")
+    print(f"first_tap_charge_negative_fc = {1e15 * p.first_tap_charge_c['-']:.4f}")
+    print(f"sign_split_mv = {1e3 * sign_split(p):.4f}")
     print(f"reset_charge_fc = {1e15 * p.reset_charge_c:.4f}")
     print(f"unit_ff = {1e15 * p.unit_f:.3f}")
     print(f"offset_gain = {korrmac.offset_gain(p):.4f}")

@@ -8,8 +8,11 @@ Cps on the summing node, and the OTA holding the summing node at vsum(vint), one
                         + (Cf + Cps) (vsum(vint') - vsum(vint)) - q_tap
 
 where Cb is the capacitance of the bits set in the code and s its sign. vsum(vint) is the
-OTA's input as a function of its output, offset and finite gain together. The reset ties
-cfs to vss and cfo to vcm, then lets the summing node settle, so that
+OTA's input as a function of its output, offset and finite gain together. q_tap is a fixed
+charge kept by the sign of the code. The first tap after the reset (slot 0 of a frame that
+starts from the reset level) has the same equation with a fixed charge of its own, q_first,
+also by sign, in place of q_tap. The reset ties cfs to vss and cfo to vcm, then lets the
+summing node settle, so that
 
     vint0 = vcm + (1 + Cps / Cf) vsum(vint0) - q_reset / Cf.
 """
@@ -37,6 +40,7 @@ class Parameters:
     transfer_vint: list             # OTA output, ascending
     transfer_vsum: list             # OTA input at that output, inp at vss
     tap_charge_c: dict              # q_tap by sign of the code, "+" and "-"
+    first_tap_charge_c: dict        # q_first, the same for the first tap after the reset
     reset_charge_c: float           # q_reset
     ota_noise_v: float              # closed-loop output noise of the transfer phase, rms
     notes: dict = field(default_factory=dict)
@@ -77,9 +81,12 @@ def load(path):
 
 
 def check(p):
+    for charges in (p.tap_charge_c, p.first_tap_charge_c):
+        if not isinstance(charges, dict) or set(charges) != {"+", "-"}:
+            raise ValueError("fixed charges need exactly the signs + and -")
     numbers = [p.temp_c, p.vcm, p.unit_f, p.top_parasitic_f, p.sum_parasitic_f,
                p.reset_charge_c, p.ota_noise_v, *p.transfer_vint, *p.transfer_vsum]
-    numbers += [p.tap_charge_c[sign] for sign in "+-"]
+    numbers += [charges[sign] for charges in (p.tap_charge_c, p.first_tap_charge_c) for sign in "+-"]
     if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in numbers):
         raise ValueError("parameter not a finite number")
     if p.unit_f <= 0 or p.feedback_units <= 0 or len(p.bit_units) != BITS or min(p.bit_units) <= 0:
@@ -113,11 +120,12 @@ def restart(p):
     raise ArithmeticError("reset did not converge")
 
 
-def tap(p, vint, code, vin):
-    """vint after one tap of a signed code (-7 to 7) at the input vin."""
+def tap(p, vint, code, vin, first=False):
+    """vint after one tap of a signed code (-7 to 7) at the input vin. first marks the tap
+    right after the reset."""
     sign = -1 if code < 0 else 1
     signal = sign * p.cb(code) * (vin - p.vcm)
-    charge = p.tap_charge_c["-" if code < 0 else "+"]
+    charge = (p.first_tap_charge_c if first else p.tap_charge_c)["-" if code < 0 else "+"]
     before = vsum(p, vint)
     new = vint
     for _ in range(50):
@@ -131,7 +139,8 @@ def tap(p, vint, code, vin):
 
 
 def tap_charge(p, vint, after):
-    """q_tap of a tap at zero input that took vint to after, the tap equation solved for q."""
+    """q_tap (or q_first) of a tap at zero input that took vint to after, the tap equation
+    solved for q."""
     moved_sum = vsum(p, after)
     return ((p.ctop + p.top_parasitic_f) * moved_sum + (p.cf + p.sum_parasitic_f) * (moved_sum - vsum(p, vint))
             - p.cf * (after - vint))
@@ -143,11 +152,14 @@ def reset_charge(p, vint0):
 
 
 def frame(p, taps, start=None):
-    """vint after each (code, vin) tap of a frame, from the reset level or from start."""
+    """vint after each (code, vin) tap of a frame, from the reset level or from start.
+
+    Only a frame from the reset level gives its first tap the first-tap charge. From start,
+    every tap is a later one."""
     vint = restart(p) if start is None else start
     levels = []
-    for code, vin in taps:
-        vint = tap(p, vint, code, vin)
+    for slot, (code, vin) in enumerate(taps):
+        vint = tap(p, vint, code, vin, first=start is None and slot == 0)
         levels.append(vint)
     return levels
 

@@ -7,6 +7,8 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import bench  # noqa: E402
+import frames  # noqa: E402
 import korrmac  # noqa: E402
 
 
@@ -16,7 +18,16 @@ def ideal_parameters():
         corner="ideal", temp_c=27.0, vcm=0.8, unit_f=100e-15, bit_units=[1, 2, 4],
         feedback_units=28, top_parasitic_f=0.0, sum_parasitic_f=0.0,
         transfer_vint=[0.0, 1.8], transfer_vsum=[0.0, 0.0],
-        tap_charge_c={"+": 0.0, "-": 0.0}, reset_charge_c=0.0, ota_noise_v=0.0)
+        tap_charge_c={"+": 0.0, "-": 0.0}, first_tap_charge_c={"+": 0.0, "-": 0.0},
+        reset_charge_c=0.0, ota_noise_v=0.0)
+
+
+def real_parameters():
+    """Finite gain, offset, parasitics and fixed charges near those of the cell at tt."""
+    p = replace(ideal_parameters(), transfer_vsum=[2e-4, -1.6e-4], sum_parasitic_f=180e-15,
+                top_parasitic_f=15e-15, reset_charge_c=-1.1e-15)
+    return replace(p, tap_charge_c={"+": 1.01e-15, "-": 0.97e-15},
+                   first_tap_charge_c={"+": 1.46e-15, "-": 1.38e-15})
 
 
 @pytest.mark.parametrize("code, vin, step", [
@@ -46,6 +57,60 @@ def test_fixed_charge_of_a_tap_lowers_vint():
     assert korrmac.tap(p, 0.8, 7, 0.8) - 0.8 == pytest.approx(-0.01, abs=1e-7)
 
 
+def test_first_tap_alone_takes_the_first_tap_charge():
+    p = replace(ideal_parameters(), first_tap_charge_c={"+": 28e-15, "-": 28e-15})
+    assert korrmac.frame(p, [(7, 0.8), (-7, 0.8), (7, 0.8)]) == pytest.approx([0.79] * 3, abs=1e-7)
+    p = replace(ideal_parameters(), tap_charge_c={"+": 28e-15, "-": 28e-15})
+    assert korrmac.frame(p, [(7, 0.8), (-7, 0.8), (7, 0.8)]) == pytest.approx([0.8, 0.79, 0.78], abs=1e-7)
+
+
+def test_frame_from_a_start_level_has_no_first_tap():
+    p = replace(ideal_parameters(), first_tap_charge_c={"+": 28e-15, "-": 28e-15})
+    assert korrmac.frame(p, [(7, 0.8), (-7, 0.8)], start=0.8) == pytest.approx([0.8, 0.8], abs=1e-7)
+
+
+def test_sign_frames_agree_when_charges_do_not_depend_on_sign():
+    p = replace(real_parameters(), tap_charge_c={"+": 1e-15, "-": 1e-15},
+                first_tap_charge_c={"+": 1.5e-15, "-": 1.5e-15})
+    plus, minus = bench.sign_frames(p.vcm)
+    assert korrmac.ideal(p.vcm, plus) == pytest.approx(korrmac.ideal(p.vcm, minus), abs=1e-12)
+    assert bench.sign_split(p) == pytest.approx(0.0, abs=1e-8)
+    assert abs(bench.sign_split(real_parameters())) > 1e-5
+
+
+def calibration_wave(p, calibration):
+    """Rows (time, vint, wake) of the model's own levels at each restart and tap sample."""
+    rows = [(0.0, p.vcm, 0.0)]
+    restarts = frames.restart_times_ns(len(calibration))
+    for f, frame in enumerate(calibration):
+        rows.append((restarts[f] * 1e-9, korrmac.restart(p), 0.0))
+        for slot, value in enumerate(korrmac.frame(p, frame.taps)):
+            rows.append(((frames.slot_start_ns(f, slot) + frames.SAMPLE_NS) * 1e-9, value, 0.0))
+    return rows
+
+
+@pytest.mark.parametrize("codes", [bench.CALIBRATION_CODES, bench.CALIBRATION_CODES[::-1]])
+def test_fit_recovers_the_charges_of_a_calibration_wave(codes):
+    p = real_parameters()
+    calibration = bench.calibration_frames(p.vcm, codes)
+    rows = calibration_wave(p, calibration)
+    blank = replace(p, reset_charge_c=0.0, tap_charge_c={"+": 0.0, "-": 0.0},
+                    first_tap_charge_c={"+": 0.0, "-": 0.0})
+    reset, first, later = bench.fit_charges(blank, calibration, rows, bench.CALIBRATION_STOP_NS)
+    assert reset == pytest.approx(p.reset_charge_c, abs=1e-19)
+    for sign in "+-":
+        assert first[sign] == pytest.approx(p.first_tap_charge_c[sign], abs=1e-19)
+        assert later[sign] == pytest.approx(p.tap_charge_c[sign], abs=1e-19)
+
+
+def test_fit_without_the_second_first_tap_fails():
+    p = real_parameters()
+    calibration = bench.calibration_frames(p.vcm)
+    rows = calibration_wave(p, calibration)
+    with pytest.raises(bench.SimulationError, match="first-tap"):
+        bench.fit_charges(p, calibration, rows, frames.slot_start_ns(1, 0))
+
+
 def test_finite_gain_shortens_the_step():
     gain = 1000.0
     p = replace(ideal_parameters(), transfer_vint=[0.0, 1.8], transfer_vsum=[0.8 / gain, -1.0 / gain])
@@ -68,6 +133,10 @@ def test_missing_parameter_file_fails(tmp_path):
     lambda raw: raw.pop("feedback_units"),
     lambda raw: raw.update(unit_f="100f"),
     lambda raw: raw.update(reset_charge_c=math.nan),
+    lambda raw: raw.pop("first_tap_charge_c"),
+    lambda raw: raw["first_tap_charge_c"].pop("-"),
+    lambda raw: raw.update(first_tap_charge_c={"+": math.inf, "-": 0.0}),
+    lambda raw: raw.update(first_tap_charge_c=1e-15),
     lambda raw: raw.update(transfer_vint=[1.8, 0.0]),
     lambda raw: raw.update(extra=1),
 ])

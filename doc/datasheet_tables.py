@@ -117,8 +117,10 @@ def model_table(models, values, corners):
     lines.append(("accumulation error on transistors (``accumulation_error``)", "mV",
                   lambda corner: values["accumulation_error"][corner][0]))
     lines += [(*PRINTED[key], printed(key)) for key in ("ota_gain_db", "gain_term_mv", "ota_offset_uv")]
-    lines.append(("tap charge, positive code", "fC", charge(lambda p: p.tap_charge_c["+"])))
-    lines.append(("tap charge, negative code", "fC", charge(lambda p: p.tap_charge_c["-"])))
+    lines.append(("first-tap charge, positive code", "fC", charge(lambda p: p.first_tap_charge_c["+"])))
+    lines.append(("first-tap charge, negative code", "fC", charge(lambda p: p.first_tap_charge_c["-"])))
+    lines.append(("later-tap charge, positive code", "fC", charge(lambda p: p.tap_charge_c["+"])))
+    lines.append(("later-tap charge, negative code", "fC", charge(lambda p: p.tap_charge_c["-"])))
     lines.append(("reset charge", "fC", charge(lambda p: p.reset_charge_c)))
     lines += [(*PRINTED[key], printed(key)) for key in ("offset_gain", "noise_ktc_uv", "noise_ota_uv", "noise_uv")]
     body = [[quantity, unit, *[f"{read(corner):.4g}" for corner in corners]] for quantity, unit, read in lines]

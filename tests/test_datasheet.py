@@ -75,7 +75,8 @@ def test_model_table_and_prediction(run):
     assert find(rows, "model against transistors at vint, largest difference")[2] == "0.4731"
     assert find(rows, "accumulation error of the model")[2] == "3.32"
     assert find(rows, "accumulation error on transistors (``accumulation_error``)")[2] == "2.847"
-    assert find(rows, "tap charge, positive code")[2] == "1.232"
+    assert find(rows, "first-tap charge, negative code")[2] == "0.4704"
+    assert find(rows, "later-tap charge, positive code")[2] == "1.232"
     assert find(rows, "reset charge")[2] == "-1.1"
     assert find(rows, "offset gain, vint over OTA offset")[2] == "3.112"
     assert find(rows, "total noise at vint")[1:] == ["uVrms", "146.1"]

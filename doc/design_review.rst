@@ -183,3 +183,63 @@ The change of F3 (a pfet_01v8 output mirror, and CL cut to 3.2 pF at the time) w
      - minor
      - None needed. With 2I2 = 20 uA and about 5.5 pF at vint the deck gives 3.0 V/us at ss_125C_1v62, and the largest step of 50 mV a tap takes about 15 ns of the 440 ns of p2e. The target has no row.
      - ``swing.slew_v_per_us`` at every corner and crossing (printed, not judged)
+
+Review of the drawn cell
+------------------------
+
+The cell with its core drawn was run from a clean clone, its netlists, benches, model, layout script and documents were read, and it was run on frames, seeds and source impedances that CI does not use. Every row held as CI said. Nine findings followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - ``make frame`` on a fresh clone stops because it does not build the layout, and ``make test`` needs Python packages that only the CI script installed.
+     - major
+     - ``frame`` depends on the layout, and the unit tests and the layout depend on a rule that installs requirements.txt.
+     - ``make frame`` then ``make test`` on a fresh clone with an empty HOME
+   * - G2
+     - The layout picture showed a load of 4 by 8 units while the script draws 4 by 10.
+     - minor
+     - The picture is redrawn, in the same commit as any change of the layout.
+     - The picture against ``make layout-png``
+   * - G3
+     - The two 8-seed figures of the frame's spread (6.42 and 2.23 mV) were unlucky draws, and the model's offset gain of 3.11 missed the measured 3.45.
+     - major
+     - The stretch row runs 16 seeds, ``make mismatch`` runs 40 and records them, and the model gains the term that was missing. During the reset the OTA drives its open-loop current into the park, and it flows out through the source impedance of vcm, so the cfo tie stores vcm plus that drop on Cf.
+     - Row ``frame_mismatch``, doc/mismatch.md, ``model.offset_gain`` and ``model.park_conductance_us``
+   * - G4
+     - The fixed charge of the top plate's switch to the summing node set most of the nominal error, because half of it lands on the top plate, which p1e then resets.
+     - major
+     - A half-size dummy on the top side of that switch as well.
+     - Row ``accumulation_error_nominal`` (1.0 mV) at every corner
+   * - G5
+     - Every reset returns about 2.8 pC to vcm, and behind 10 kOhm restart_spread reaches 9.61 mV.
+     - major
+     - Three attempts at taking the park's charge elsewhere missed (doc/notes/vcm-source-impedance.md). The Ports table limits the source of vcm to 3.3 kOhm, and the frame bench prints the largest step of vcm.
+     - Rows ``soft_vcm_error``, ``soft_vcm_restart``, ``soft_vcm_sign_skew`` and ``soft_vcm_wake`` at ff_125C_1v98 with vcm behind 3.3 kOhm, and ``frame.vcm_excursion_mv``
+   * - G6
+     - A bit that clears after a negative tap at vin = 1.0 V pulls the floating top plate to -0.195 V, and the off switch leaks the summing node (0.90 mV on a frame at ff_125C_1v98).
+     - minor
+     - top_gnd holds the top plate on vss from the fall of p2 to the rise of p1e.
+     - Row ``code_change`` at ff_125C_1v98, the logic bench and the drive bench
+   * - G7
+     - The model gave the first tap's extra charge to the positive sign and separated frames of code +1 and -1 by 0.6 mV.
+     - minor
+     - A first-tap charge by sign, and a calibration of two frames that start with opposite signs.
+     - Row ``model_agreement`` and ``model.sign_split_mv``
+   * - G8
+     - The README's results opened with a page of provenance.
+     - minor
+     - One sentence names the run, then the tables follow.
+     - Reading
+   * - G9
+     - A bare ``make`` started the 20-minute crossings and rewrote the committed table.
+     - minor
+     - The default goal is the cheap build of the logic and the layout.
+     - ``make -n`` on a clean clone

@@ -63,14 +63,17 @@ def netlist_text(row, netlists, with_core):
 
 
 def read_values(path):
-    """{row: {corner: (value, netlist, samples note)}} from one values.csv."""
+    """{row: {corner: (value, netlist, note)}} from one values.csv. The note holds the samples
+    and any bench parameter that the row sets, such as a source impedance."""
     values = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
             raise ValueError(f"{path}: not a signoff values.csv")
         for line in reader:
-            corner, _, note = line["where"].partition(", ")
+            place, _, samples = line["where"].partition(", ")
+            corner, *settings = place.split()
+            note = ", ".join(settings + ([samples] if samples else []))
             values.setdefault(line["row"], {})[corner] = (float(line["value"]), line["netlist"], note)
     return values
 

@@ -22,6 +22,7 @@ import korrmac  # noqa: E402
 
 UNIT = "sky130_fd_pr__cap_mim_m3_1"
 NOISE_BAND = (1e3, 1e9)
+PARK_SPAN = 0.02
 
 
 class SimulationError(RuntimeError):
@@ -104,6 +105,12 @@ vset set 0 {vcm}
 eservo inn hold out set 100
 vhold hold 0 dc 0 ac 0
 
+* output held at vcm as by the park, input swept about its balance
+iref3 0 iref3 10u
+xpark vdd 0 iref3 0 innpark outpark korrmac_core
+vparkout outpark 0 {vcm}
+vparkin innpark 0 0
+
 * one unit capacitor
 vunit unit 0 dc 0 ac 1
 {units('unit', 1, 'unit', '0', width, length)}
@@ -125,6 +132,10 @@ set num_threads=1
 * transfer over the output swing and a little beyond, the servo holding out at vset
 dc vset {vcm - 0.5} {vcm + 0.5} 5m
 wrdata transfer.txt v(inn) v(out)
+
+* current out of the OTA into the park
+dc vparkin {-PARK_SPAN} {PARK_SPAN} {PARK_SPAN / 100}
+wrdata park.txt i(vparkout)
 
 op
 let inn_op = v(inn)
@@ -160,6 +171,8 @@ echo "loop_noise_v = $&vn"
 
 def cell_deck(vdd, stimulus, stop_ns):
     text = (ROOT / "benches" / "fixture.inc").read_text().replace("$ROOT", str(ROOT))
+    text = re.sub(r"^\.param\s+vcm_source_ohm\s*=.*$", f".param vcm_source_ohm={vcm_source_ohm(text):g}",
+                  text, flags=re.M | re.I)
     return f"""korrmac model: the cell from the reset
 {header(vdd)}
 .include {ROOT / 'blocks' / 'korrmac.spice'}
@@ -190,6 +203,29 @@ def read_transfer(path):
     if len(vint) < 10:
         raise SimulationError(f"{path}: too few points in the OTA transfer")
     return vint, vsum
+
+
+def read_park(path, balance):
+    """Ipark against the input beyond the balance point of the transfer."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields:
+            rows.append((float(fields[0]) - balance, float(fields[1])))
+    rows.sort()
+    if len(rows) < 10:
+        raise SimulationError(f"{path}: too few points in the park current")
+    return [x for x, _ in rows], [i for _, i in rows]
+
+
+def vcm_source_ohm(fixture_text):
+    """The bench's source impedance of vcm: the fixture's default unless signoff sets it."""
+    if "SIGNOFF_VCM_SOURCE_OHM" in os.environ:
+        return spice_number(os.environ["SIGNOFF_VCM_SOURCE_OHM"])
+    found = re.findall(r"^\.param\s+vcm_source_ohm\s*=\s*(\S+)", fixture_text, re.M | re.I)
+    if len(found) != 1:
+        raise SimulationError("the fixture sets no single vcm_source_ohm")
+    return spice_number(found[0])
 
 
 def level(rows, t_ns):
@@ -277,12 +313,15 @@ def main():
     if abs(core["loop_out_v"] - vcm) > 0.05:
         raise SimulationError(f"core: transfer-phase loop settled at {core['loop_out_v']:.3f} V")
     vint, vsum = read_transfer(folder / "transfer.txt")
+    park_input, park_current = read_park(folder / "park.txt", korrmac.interpolate(vint, vsum, vcm, "OTA transfer"))
+    fixture = (ROOT / "benches" / "fixture.inc").read_text()
 
     p = korrmac.Parameters(
         corner=os.environ["SIGNOFF_CORNER"], temp_c=temp, vcm=vcm, unit_f=core["unit_f"],
         bit_units=bits, feedback_units=feedback, top_parasitic_f=wiring["top"],
         sum_parasitic_f=wiring["sum"] + core["input_f"], transfer_vint=vint, transfer_vsum=vsum,
         tap_charge_c={"+": 0.0, "-": 0.0}, first_tap_charge_c={"+": 0.0, "-": 0.0}, reset_charge_c=0.0,
+        park_input_v=park_input, park_current_a=park_current, vcm_source_ohm=vcm_source_ohm(fixture),
         ota_noise_v=core["loop_noise_v"], notes={"noise_band_hz": list(NOISE_BAND)})
     korrmac.check(p)
 
@@ -324,6 +363,8 @@ def main():
     print(f"reset_charge_fc = {1e15 * p.reset_charge_c:.4f}")
     print(f"unit_ff = {1e15 * p.unit_f:.3f}")
     print(f"offset_gain = {korrmac.offset_gain(p):.4f}")
+    print(f"park_conductance_us = {1e6 * korrmac.park_conductance(p):.2f}")
+    print(f"park_shift_mv = {1e3 * korrmac.park_shift(p):.4f}")
     print(f"noise_ktc_uv = {1e6 * ktc:.2f}")
     print(f"noise_ota_uv = {1e6 * ota:.2f}")
     print(f"noise_uv = {1e6 * total:.2f}")

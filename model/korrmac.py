@@ -14,7 +14,12 @@ starts from the reset level) has the same equation with a fixed charge of its ow
 also by sign, in place of q_tap. The reset ties cfs to vss and cfo to vcm, then lets the
 summing node settle, so that
 
-    vint0 = vcm + (1 + Cps / Cf) vsum(vint0) - q_reset / Cf.
+    vint0 = vcm + Rvcm Ipark + (1 + Cps / Cf) vsum(vint0) - q_reset / Cf.
+
+Ipark is the current that the OTA drives into the park while both its inputs sit at vss. It
+flows out through the source impedance Rvcm of vcm, so the cfo tie stores vcm + Rvcm Ipark
+on Cf. It is read from the OTA with its output held at vcm, as a function of the input
+beyond the one that balances it, which is -vsum(vcm) in the reset.
 """
 
 import json
@@ -42,6 +47,9 @@ class Parameters:
     tap_charge_c: dict              # q_tap by sign of the code, "+" and "-"
     first_tap_charge_c: dict        # q_first, the same for the first tap after the reset
     reset_charge_c: float           # q_reset
+    park_input_v: list              # OTA input beyond balance, ascending
+    park_current_a: list            # Ipark at that input, out of the OTA
+    vcm_source_ohm: float           # Rvcm
     ota_noise_v: float              # closed-loop output noise of the transfer phase, rms
     notes: dict = field(default_factory=dict)
 
@@ -85,7 +93,8 @@ def check(p):
         if not isinstance(charges, dict) or set(charges) != {"+", "-"}:
             raise ValueError("fixed charges need exactly the signs + and -")
     numbers = [p.temp_c, p.vcm, p.unit_f, p.top_parasitic_f, p.sum_parasitic_f,
-               p.reset_charge_c, p.ota_noise_v, *p.transfer_vint, *p.transfer_vsum]
+               p.reset_charge_c, p.ota_noise_v, p.vcm_source_ohm, *p.transfer_vint, *p.transfer_vsum,
+               *p.park_input_v, *p.park_current_a]
     numbers += [charges[sign] for charges in (p.tap_charge_c, p.first_tap_charge_c) for sign in "+-"]
     if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in numbers):
         raise ValueError("parameter not a finite number")
@@ -97,23 +106,37 @@ def check(p):
         raise ValueError("the OTA transfer needs two or more points")
     if any(b <= a for a, b in zip(p.transfer_vint, p.transfer_vint[1:])):
         raise ValueError("the OTA transfer must rise")
+    if len(p.park_input_v) < 2 or len(p.park_input_v) != len(p.park_current_a):
+        raise ValueError("the park current needs two or more points")
+    if any(b <= a for a, b in zip(p.park_input_v, p.park_input_v[1:])):
+        raise ValueError("the park current's inputs must rise")
+    if p.vcm_source_ohm < 0:
+        raise ValueError("the vcm source impedance cannot be negative")
+
+
+def interpolate(xs, ys, x, what):
+    if not xs[0] <= x <= xs[-1]:
+        raise ValueError(f"{x:.6f} V lies outside the {what}, {xs[0]:.6f} to {xs[-1]:.6f} V")
+    k = min(max(bisect_left(xs, x), 1), len(xs) - 1)
+    share = (x - xs[k - 1]) / (xs[k] - xs[k - 1])
+    return ys[k - 1] + share * (ys[k] - ys[k - 1])
 
 
 def vsum(p, vint):
     """OTA input that holds its output at vint, linear between the simulated points."""
-    xs, ys = p.transfer_vint, p.transfer_vsum
-    if not xs[0] <= vint <= xs[-1]:
-        raise ValueError(f"vint {vint:.4f} V lies outside the OTA transfer {xs[0]:.3f} to {xs[-1]:.3f} V")
-    k = min(max(bisect_left(xs, vint), 1), len(xs) - 1)
-    share = (vint - xs[k - 1]) / (xs[k] - xs[k - 1])
-    return ys[k - 1] + share * (ys[k] - ys[k - 1])
+    return interpolate(p.transfer_vint, p.transfer_vsum, vint, "OTA transfer")
+
+
+def park_shift(p):
+    """Rvcm Ipark, the step of the cell's vcm that the cfo tie stores in the reset."""
+    return p.vcm_source_ohm * interpolate(p.park_input_v, p.park_current_a, -vsum(p, p.vcm), "park current")
 
 
 def restart(p):
     """vint after the reset."""
     vint = p.vcm
     for _ in range(50):
-        new = p.vcm + (1 + p.sum_parasitic_f / p.cf) * vsum(p, vint) - p.reset_charge_c / p.cf
+        new = p.vcm + park_shift(p) + (1 + p.sum_parasitic_f / p.cf) * vsum(p, vint) - p.reset_charge_c / p.cf
         if abs(new - vint) < 1e-9:
             return new
         vint = new
@@ -148,7 +171,7 @@ def tap_charge(p, vint, after):
 
 def reset_charge(p, vint0):
     """q_reset that leaves vint at vint0 after the reset, the reset equation solved for q."""
-    return p.cf * (p.vcm - vint0) + (p.cf + p.sum_parasitic_f) * vsum(p, vint0)
+    return p.cf * (p.vcm + park_shift(p) - vint0) + (p.cf + p.sum_parasitic_f) * vsum(p, vint0)
 
 
 def frame(p, taps, start=None):
@@ -168,9 +191,19 @@ def ideal(vcm, taps, gain=1.0 / 28.0):
     return vcm + gain * sum(code * (vin - vcm) for code, vin in taps)
 
 
+def park_conductance(p, step=1e-4):
+    """-d Ipark / d input at the reset's input, the OTA's transconductance into the park."""
+    x = -vsum(p, p.vcm)
+    high = interpolate(p.park_input_v, p.park_current_a, x + step, "park current")
+    low = interpolate(p.park_input_v, p.park_current_a, x - step, "park current")
+    return -(high - low) / (2 * step)
+
+
 def offset_gain(p):
-    """d vint / d offset over a frame: once through the reset and once a tap through Ctop."""
-    return 1 + p.sum_parasitic_f / p.cf + TAPS * (p.ctop + p.top_parasitic_f) / p.cf
+    """d vint / d offset over a frame: once through the reset, once through the park current
+    on the source impedance of vcm, and once a tap through Ctop."""
+    return (1 + p.sum_parasitic_f / p.cf + p.vcm_source_ohm * park_conductance(p)
+            + TAPS * (p.ctop + p.top_parasitic_f) / p.cf)
 
 
 def noise(p, temp_c=None):

@@ -19,7 +19,8 @@ def ideal_parameters():
         feedback_units=28, top_parasitic_f=0.0, sum_parasitic_f=0.0,
         transfer_vint=[0.0, 1.8], transfer_vsum=[0.0, 0.0],
         tap_charge_c={"+": 0.0, "-": 0.0}, first_tap_charge_c={"+": 0.0, "-": 0.0},
-        reset_charge_c=0.0, ota_noise_v=0.0)
+        reset_charge_c=0.0, park_input_v=[-0.02, 0.02], park_current_a=[0.0, 0.0], vcm_source_ohm=0.0,
+        ota_noise_v=0.0)
 
 
 def real_parameters():
@@ -164,3 +165,46 @@ def test_fitted_charges_give_back_the_levels_they_came_from():
     assert korrmac.restart(p) == pytest.approx(0.7995, abs=1e-9)
     p = replace(p, tap_charge_c={"+": korrmac.tap_charge(p, 0.80, 0.7997), "-": 0.0})
     assert korrmac.tap(p, 0.80, 7, 0.8) == pytest.approx(0.7997, abs=1e-9)
+
+
+def linear_park(p, conductance, ohm):
+    """An OTA that drives -conductance times its input beyond balance into the park."""
+    return replace(p, park_input_v=[-0.02, 0.02], park_current_a=[0.02 * conductance, -0.02 * conductance],
+                   vcm_source_ohm=ohm)
+
+
+def test_park_current_moves_the_restart_by_its_drop_on_the_vcm_source():
+    p = linear_park(replace(ideal_parameters(), transfer_vsum=[1e-3, 1e-3]), 300e-6, 1000.0)
+    assert korrmac.park_shift(p) == pytest.approx(1000.0 * 300e-6 * 1e-3, rel=1e-9)
+    stiff = replace(p, vcm_source_ohm=0.0)
+    assert korrmac.restart(p) - korrmac.restart(stiff) == pytest.approx(0.3e-3, rel=1e-6)
+
+
+def test_offset_gain_holds_the_park_term():
+    for conductance, ohm in ((300e-6, 1000.0), (100e-6, 3300.0)):
+        p = linear_park(replace(ideal_parameters(), transfer_vsum=[1e-3, 1e-3]), conductance, ohm)
+        assert korrmac.offset_gain(p) == pytest.approx(3.0 + conductance * ohm, rel=1e-6)
+        taps = [(7, 0.8)] * 8
+        assert korrmac.frame(p, taps)[-1] - 0.8 == pytest.approx(korrmac.offset_gain(p) * 1e-3, rel=1e-6)
+
+
+def test_reset_charge_round_trip_with_the_park_term():
+    p = linear_park(real_parameters(), 300e-6, 1000.0)
+    q = korrmac.reset_charge(p, 0.8012)
+    assert korrmac.restart(replace(p, reset_charge_c=q)) == pytest.approx(0.8012, abs=1e-9)
+
+
+def test_park_current_outside_its_sweep_fails():
+    p = linear_park(replace(ideal_parameters(), transfer_vsum=[0.05, 0.05]), 300e-6, 1000.0)
+    with pytest.raises(ValueError, match="park current"):
+        korrmac.restart(p)
+
+
+def test_vcm_source_comes_from_the_fixture_unless_signoff_sets_it(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VCM_SOURCE_OHM", raising=False)
+    assert bench.vcm_source_ohm(".param vcm_source_ohm=1k\n") == pytest.approx(1000.0)
+    monkeypatch.setenv("SIGNOFF_VCM_SOURCE_OHM", "3.3k")
+    assert bench.vcm_source_ohm(".param vcm_source_ohm=1k\n") == pytest.approx(3300.0)
+    monkeypatch.delenv("SIGNOFF_VCM_SOURCE_OHM")
+    with pytest.raises(bench.SimulationError):
+        bench.vcm_source_ohm("rvcm vcm_source vcm 1k\n")

@@ -63,3 +63,12 @@ def test_unbuilt_row_on_the_pending_list(tmp_path):
     values = results.read_values(write_values(tmp_path / "values.csv", []))
     text = results.table([row("model_agreement")], values, {}, CORNERS, pending={"model_agreement"})
     assert text.rstrip().endswith("| not built, pending |")
+
+
+def test_row_with_a_bench_parameter_lands_in_its_corner(tmp_path):
+    values = results.read_values(write_values(tmp_path / "values.csv", [
+        "soft_vcm_error,ff_125C_1v98 vcm_source_ohm=3.3k,0.89,mV,schematic"]))
+    assert values == {"soft_vcm_error": {"ff_125C_1v98": (0.89, "schematic", "vcm_source_ohm=3.3k")}}
+    limited = dict(row("soft_vcm_error"), corners=["ff_125C_1v98"])
+    text = results.table([limited], values, {}, CORNERS)
+    assert "| 0.89 |" in text and "(vcm_source_ohm=3.3k)" in text and "| met |" in text

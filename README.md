@@ -124,7 +124,7 @@ korrmac_core (the OTA, its bias and the 4.0 pF load) is drawn by layout/korrmac_
 | vdd, vss | supply | 1.62 to 1.98 V | one supply |
 | iref | in | about 0.7 V | 10 uA reference current, pushed in |
 | vin | in | vcm ± 0.2 V | baseband sample, held for the whole slot |
-| vcm | in | 0.80 V | zero of the dot product and rest level of vint |
+| vcm | in | 0.80 V, from a source of at most 3.3 kOhm | zero of the dot product and rest level of vint |
 | vth | in | vcm to vcm + 0.4 V | wake threshold |
 | p1, p1e, p2, p2e | in | 0 / vdd | non-overlapping phases, p1 and p1e rise at 50 ns, p1e falls at 440 ns and p1 at 450 ns, p2 and p2e rise at 500 ns, p2e falls at 940 ns and p2 at 950 ns |
 | rst_n | in | 0 / vdd | logic reset, active low |
@@ -166,8 +166,9 @@ While rst_n is low, top_gnd, vcm_sel, cf_tie and cfs_join are high and top_sum, 
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this workplace, besides ngspice, Icarus Verilog, Magic, netgen, KLayout, the SKY130 kit under PDK_ROOT and Python 3 with numpy, matplotlib, pytest and gdstk. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command of this workplace, besides ngspice, Icarus Verilog, Magic, netgen, KLayout, the SKY130 kit under PDK_ROOT and Python 3. The Python packages of requirements.txt (numpy, matplotlib, pytest and gdstk) are installed by the make rules that need them. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
 
+    make            # the logic for Icarus and the drawn core, build/rtl and build/layout
     make frame      # the reference frames at tt_027C_1v80: error_mv, wake_errors, idd_ua
     make test       # unit tests, then signoff run on every configuration in signoff/
     make layout     # the drawn core, build/layout/korrmac_core.gds
@@ -177,6 +178,7 @@ The project needs `signoff`, the sign-off command of this workplace, besides ngs
     make model      # the model bench at the four corners, into build/model/
     make linearity  # every code against the input from the model, into doc/linearity.md and .png
     make datasheet  # the datasheet's plots and tables from the last signoff run
+    make mismatch   # the full-scale frame over 40 seeds at tt, into doc/mismatch.md
 
 `make frame CORNER=ss_n40C_1v62` runs another corner. `make signoff` builds the layout first, and every bench that holds korrmac_core simulates its extracted netlist; `make layout-png` redraws layout/korrmac_core.png. `make crossings` runs outside CI and takes about 20 minutes on three cores (`CROSSINGS_JOBS` sets the number of runs at once); its corners are those that crossings/korrmac_crossings.toml adds to signoff/korrmac.toml. `make sizing` regenerates the gm/ID tables and their plot, and `make stimulus` the frame stimulus in benches/stimulus/, which are generated files.
 

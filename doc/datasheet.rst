@@ -14,9 +14,9 @@ so a full-scale input of ±0.2 V with code ±7 on every tap gives vcm ± 0.4 V.
 Design
 ------
 
-The integrator is a PMOS-input folded-cascode OTA with a wide-swing cascode bias and a 4.0 pF load. Its non-inverting input is vss, so the summing node sits at ground and the top-plate switches are single nMOS devices. The weight array holds 1, 2 and 4 units of a 100 fF cap_mim_m3_1 on one shared top plate, and Cf is 28 of the same units. Each input plate takes vin on one phase and vcm on the other, and a negative code swaps the two phases, so the sign costs no second array. The top plate is released from vss (p1e) and from the summing node (p2e) 10 ns before the plates are switched, so the charge injection of the plate switches does not reach Cf.
+The integrator is a PMOS-input folded-cascode OTA with a wide-swing cascode bias and a 4.0 pF load. Its non-inverting input is vss, so the summing node sits at ground and the top-plate switches are single nMOS devices. The weight array holds 1, 2 and 4 units of a 100 fF cap_mim_m3_1 on one shared top plate, and Cf is 28 of the same units. Each input plate takes vin on one phase and vcm on the other, and a negative code swaps the two phases, so the sign costs no second array. The top plate is released from vss (p1e) and from the summing node (p2e) 10 ns before the plates are switched, so the charge injection of the plate switches does not reach Cf. The switch from the top plate to the summing node carries a half-size dummy on each side, because both of its sides hold charge when it opens. Between slots, from the fall of p2 to the rise of p1e, the top plate is held on vss, so a plate that changes code cannot pull it below ground.
 
-Between frames Cf is reset. The summing node is tied to vss through cfs, cfo is tied to vcm and vint is parked on vcm during p1 of slot 0. The summing node is released alone at the fall of p1e, and the ties open at the fall of p1. korrmac_drive buffers every switch control with kit standard cells and puts each break at least 1 ns ahead of its make.
+Between frames Cf is reset. The summing node is tied to vss through cfs, cfo is tied to vcm and vint is parked on vcm during p1 of slot 0. The summing node is released alone at the fall of p1e, and the ties open at the fall of p1. korrmac_drive buffers every switch control with kit standard cells and puts each break at least 1 ns ahead of its make. The reset returns up to about 2.8 pC to vcm (CL through the park and Cf through the cfo tie), and vcm must settle before the tie opens, so its source impedance must not exceed 2.2 kOhm.
 
 .. code-block:: text
 
@@ -144,8 +144,8 @@ Operating conditions
      - 10 uA
      - 10 uA
    * - source impedance of vin, vcm, vth
-     - 2 kOhm, 1 kOhm, 10 kOhm
-     - as given
+     - 2 kOhm, at most 2.2 kOhm, 10 kOhm
+     - 2 kOhm, 1 kOhm and 2.2 kOhm, 10 kOhm
    * - phase and code edges
      - 2 ns behind 100 Ohm
      - as given

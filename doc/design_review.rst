@@ -221,8 +221,8 @@ The cell with its core drawn was run from a clean clone, its netlists, benches, 
    * - G5
      - Every reset returns about 2.8 pC to vcm, and behind 10 kOhm restart_spread reaches 9.61 mV.
      - major
-     - Three attempts at taking the park's charge elsewhere missed (doc/notes/vcm-source-impedance.md). The Ports table limits the source of vcm to 3.3 kOhm, and the frame bench prints the largest step of vcm.
-     - Rows ``soft_vcm_error``, ``soft_vcm_restart``, ``soft_vcm_sign_skew`` and ``soft_vcm_wake`` at ff_125C_1v98 with vcm behind 3.3 kOhm, and ``frame.vcm_excursion_mv``
+     - Three attempts at taking the park's charge elsewhere missed (doc/notes/vcm-source-impedance.md). The Ports table limits the source of vcm to 2.2 kOhm, the largest that holds every row at every corner, and the frame bench prints the largest step of vcm.
+     - Rows ``soft_vcm_error``, ``soft_vcm_restart``, ``soft_vcm_sign_skew`` and ``soft_vcm_wake`` at ss_n40C_1v62 and ff_125C_1v98 with vcm behind 2.2 kOhm, and ``frame.vcm_excursion_mv``
    * - G6
      - A bit that clears after a negative tap at vin = 1.0 V pulls the floating top plate to -0.195 V, and the off switch leaks the summing node (0.90 mV on a frame at ff_125C_1v98).
      - minor

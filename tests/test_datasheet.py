@@ -10,8 +10,10 @@ sys.path.insert(0, str(ROOT / "doc"))
 import datasheet_tables  # noqa: E402
 import plots  # noqa: E402
 
-# values.csv holds the numbers of the README's CI run; the rows that run did not build
-# (model_agreement away from tt, logic and flow) carry made-up numbers
+# values.csv holds the numbers of the CI run of commit 104f85c; the rows that run did not build
+# (model_agreement away from tt, logic and flow) carry made-up numbers, and the rows added
+# since (accumulation_error_nominal, code_change, soft_vcm_*) carry single-corner signoff sim
+# figures of later commits
 CASES = ROOT / "tests" / "cases" / "datasheet"
 CORNERS = ["tt_027C_1v80", "ss_n40C_1v62", "ss_125C_1v62", "ff_125C_1v98"]
 TYPICAL = "tt_027C_1v80"

@@ -10,7 +10,7 @@ import mismatch  # noqa: E402
 CASE = Path(__file__).resolve().parent / "cases" / "datasheet" / "model" / "tt_027C_1v80" / "model_parameters.json"
 
 
-def write_run(folder, offsets, errors, gain_schematic, nominal=0.4):
+def write_run(folder, offsets, errors, gain_schematic):
     """A make mismatch run with one printed figure a sample."""
     for seed, (vos, error) in enumerate(zip(offsets, errors), 1):
         for bench, log, name, value, run in (
@@ -20,9 +20,6 @@ def write_run(folder, offsets, errors, gain_schematic, nominal=0.4):
             path = folder / run / "spec" / bench / f"{mismatch.CORNER}_sample_{seed}"
             path.mkdir(parents=True, exist_ok=True)
             (path / log).write_text(f"noise line\n{name} = {value}\n")
-    nominal_path = folder / "fullscale" / "spec" / "fullscale" / mismatch.CORNER
-    nominal_path.mkdir(parents=True, exist_ok=True)
-    (nominal_path / "post.log").write_text(f"frame0_error_mv = {nominal}\n")
     model = folder / "model" / "spec" / "model" / mismatch.CORNER
     model.mkdir(parents=True, exist_ok=True)
     shutil.copy(CASE, model / "model_parameters.json")

@@ -124,7 +124,7 @@ korrmac_core (the OTA, its bias and the 4.0 pF load) is drawn by layout/korrmac_
 | vdd, vss | supply | 1.62 to 1.98 V | one supply |
 | iref | in | about 0.7 V | 10 uA reference current, pushed in |
 | vin | in | vcm ± 0.2 V | baseband sample, held for the whole slot |
-| vcm | in | 0.80 V, from a source of at most 3.3 kOhm | zero of the dot product and rest level of vint |
+| vcm | in | 0.80 V, from a source of at most 2.2 kOhm | zero of the dot product and rest level of vint |
 | vth | in | vcm to vcm + 0.4 V | wake threshold |
 | p1, p1e, p2, p2e | in | 0 / vdd | non-overlapping phases, p1 and p1e rise at 50 ns, p1e falls at 440 ns and p1 at 450 ns, p2 and p2e rise at 500 ns, p2e falls at 940 ns and p2 at 950 ns |
 | rst_n | in | 0 / vdd | logic reset, active low |

@@ -26,4 +26,16 @@ Each was run once at ff_125C_1v98 with vcm behind 10 kOhm, on a scratch copy of 
 
 None of the three holds restart_spread behind 10 kOhm. A smaller loop capacitor in the third would step the summing node less, at the cost of a slower loop, and the capacitor would need its own precharge while rst_n is low, which takes a logic output of its own. That was not tried. It changes the reset sequence, so it belongs to a later change of the architecture with its own review.
 
-The cell is specified for vcm behind at most 3.3 kOhm, where every row holds with margin (rows soft_vcm_error, soft_vcm_restart, soft_vcm_sign_skew and soft_vcm_wake at ff_125C_1v98). 4.7 kOhm still met every row in the run above, with 0.03 mV left on the nominal error.
+The frame bench was then run with vcm behind 1.5 to 3.3 kOhm at the other corners (extracted core, other blocks schematic, the top-plate hold in the logic). The slow cold corner is the limit, because the tie and the park are slowest there:
+
+| corner | vcm source | error_mv | restart_spread_mv | sign_skew_mv |
+|---|---|---|---|---|
+| tt_027C_1v80 | 3.3 kOhm | 0.44 | 0.029 | 0.026 |
+| ss_n40C_1v62 | 1.5 kOhm | 0.41 | 0.015 | 0.030 |
+| ss_n40C_1v62 | 2.2 kOhm | 0.45 | 0.089 | 0.063 |
+| ss_n40C_1v62 | 3.3 kOhm | 0.73 | 0.64 | 0.31 |
+| ss_125C_1v62 | 2.2 kOhm | 0.29 | 0.017 | 0.033 |
+| ss_125C_1v62 | 3.3 kOhm | 0.42 | 0.24 | 0.16 |
+| ff_125C_1v98 | 3.3 kOhm | 0.89 | 0.016 | 0.064 |
+
+The cell is specified for vcm behind at most 2.2 kOhm, where every row holds at every corner. The rows soft_vcm_error, soft_vcm_restart, soft_vcm_sign_skew and soft_vcm_wake hold it at ss_n40C_1v62 and ff_125C_1v98, and the frame bench prints the largest step of vcm away from its source (vcm_excursion_mv).

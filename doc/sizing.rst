@@ -532,7 +532,10 @@ The top-plate switches sit at the summing node, which the OTA's pmos pair keeps
 near 0 V, so a lone 1 um nMOS gives 0.8 kOhm at every corner, a time constant
 of 0.6 ns against 0.7 pF, with little channel charge. Each has a half-size
 dummy with source and drain tied, on the side that floats after its release,
-which takes back half of its channel charge. The Cf output gate lies inside
+which takes back half of its channel charge. The switch to the summing node
+opens with both of its sides holding charge, so it has a half-size dummy on the
+top plate as well. Without it the top plate's half of the charge was wiped by
+the next p1e and cost 0.36 mV a tap at tt. The Cf output gate lies inside
 the integrator loop; its 3.4 kOhm at ss_n40C_1v62 in series with Cf puts a
 zero near 17 MHz, and the ``loop`` bench, which holds these switches, gives the
 phase margin with it.

@@ -52,16 +52,23 @@ def parse_output(bench, corner, text):
     run = Run(bench, corner)
     head = f"{bench} {corner}: "
     result = None
+    variants = {}
     for line in text.splitlines():
         if line.startswith(head):
             result = line[len(head):].strip()
+        elif line.startswith(f"{bench} {corner} ") and ": " in line:
+            settings, _, figures = line[len(f"{bench} {corner} "):].partition(": ")
+            variants[settings] = figures.strip()
         elif line.startswith("row "):
             match = VERDICT.match(line)
             if not match:
                 raise ValueError(f"unreadable row verdict: {line!r}")
             name, status, rest = match.groups()
             limit = LIMIT.search(rest)
-            run.verdicts[name] = Verdict(status, limit.group(1) if limit else "", rest)
+            # a row that sets a bench parameter is judged on its own run, kept apart
+            setting = re.search(rf" at {re.escape(corner)} (\S+)$", rest)
+            key = variant_name(name, setting.group(1)) if setting else name
+            run.verdicts[key] = Verdict(status, limit.group(1) if limit else "", rest)
         elif line.startswith("Not a sign-off. "):
             run.netlist = line.removeprefix("Not a sign-off. ").split(";")[0]
 
@@ -74,11 +81,14 @@ def parse_output(bench, corner, text):
     if not any(FIGURE.fullmatch(item) for item in items):
         run.failure = result
         return run
-    for item in items:
+    items = [(item, "") for item in items]
+    items += [(item, settings) for settings, figures in variants.items() for item in figures.split(", ")]
+    for item, settings in items:
         match = FIGURE.fullmatch(item)
         if not match:
             raise ValueError(f"{bench} {corner}: garbled figure {item!r} in {result!r}")
         name, value = match.groups()
+        name = variant_name(name, settings) if settings else name
         # a figure printed more than once in a run comes as its range, low..high
         for end in value.split("..") if value.count("..") == 1 else [value]:
             try:
@@ -89,6 +99,11 @@ def parse_output(bench, corner, text):
                 raise ValueError(f"{bench} {corner}: {name} is {value}")
         run.figures[name] = value
     return run
+
+
+def variant_name(name, settings):
+    """A figure or row of a run with bench parameters, such as error_mv at vcm_source_ohm=2.2k."""
+    return f"{name} at {settings}"
 
 
 def simulate(bench, corner, config):
@@ -171,11 +186,18 @@ def table(runs, benches, corners, specs, revision, config=CONFIG):
 
         for name in names:
             figure = f"{bench}.{name}"
-            specs_here = rows_of.get(figure, [])
+            base, _, settings = name.partition(" at ")
+            specs_here = rows_of.get(f"{bench}.{base}", [])
+
+            def key(spec):
+                return variant_name(spec["name"], settings) if settings else spec["name"]
+
+            specs_here = [spec for spec in specs_here if any(key(spec) in run.verdicts for run in runs_here)] \
+                if settings else specs_here
             limits = []
             for spec in specs_here:
-                texts = {run.verdicts[spec["name"]].limit for run in runs_here
-                         if spec["name"] in run.verdicts and run.verdicts[spec["name"]].limit}
+                texts = {run.verdicts[key(spec)].limit for run in runs_here
+                         if key(spec) in run.verdicts and run.verdicts[key(spec)].limit}
                 unit = spec.get("unit", "")
                 held = f", held at {', '.join(spec['corners'])}" if "corners" in spec else ""
                 for text in sorted(texts):
@@ -190,8 +212,8 @@ def table(runs, benches, corners, specs, revision, config=CONFIG):
                 elif name not in run.figures:
                     values.append("not printed")
                 else:
-                    judged = [(spec, run.verdicts[spec["name"]]) for spec in specs_here
-                              if spec["name"] in run.verdicts]
+                    judged = [(spec, run.verdicts[key(spec)]) for spec in specs_here
+                              if key(spec) in run.verdicts]
                     missed = [spec for spec, verdict in judged if verdict.status == "missed"]
                     unjudged = [(spec, verdict) for spec, verdict in judged
                                 if verdict.status not in ("met", "missed")]

@@ -180,3 +180,32 @@ def test_rows_come_from_the_included_files_too():
     names = [spec["name"] for spec in crossings.spec_rows("crossings/korrmac_crossings.toml")]
     assert "ota_gain" in names and "bbm_reset" in names
     assert crossings.own_corners("crossings/korrmac_crossings.toml")[0] == "ff_125C_1v62"
+
+
+FRAME_TWO_SOURCES = """\
+frame ff_n40C_1v98: error_mv=0.8391, wake_errors=0
+frame ff_n40C_1v98 vcm_source_ohm=2.2k: error_mv=1.0217, wake_errors=0
+row accumulation_error_nominal, met on the schematic: 0.8391 mV (at most 1) at ff_n40C_1v98
+row soft_vcm_error, missed on the schematic: 1.0217 mV (at most 1) at ff_n40C_1v98 vcm_source_ohm=2.2k
+"""
+
+
+def test_run_with_a_bench_parameter_is_kept_apart():
+    run = crossings.parse_output("frame", "ff_n40C_1v98", FRAME_TWO_SOURCES)
+    assert run.figures["error_mv"] == "0.8391"
+    assert run.figures["error_mv at vcm_source_ohm=2.2k"] == "1.0217"
+    assert run.verdicts["accumulation_error_nominal"].status == "met"
+    assert run.verdicts["soft_vcm_error at vcm_source_ohm=2.2k"].status == "missed"
+    assert "soft_vcm_error" not in run.verdicts
+
+
+def test_miss_of_a_parameter_run_marks_its_own_figure():
+    specs = [{"name": "accumulation_error_nominal", "figure": "frame.error_mv", "max": 1, "unit": "mV"},
+             {"name": "soft_vcm_error", "figure": "frame.error_mv", "max": 1, "unit": "mV",
+              "corners": ["ff_125C_1v98"]}]
+    runs = [crossings.parse_output("frame", "ff_n40C_1v98", FRAME_TWO_SOURCES)]
+    rows = table_lines(crossings.table(runs, ["frame"], ["ff_n40C_1v98"], specs, "0123456789ab"))
+    assert rows["frame.error_mv"] == "| frame.error_mv | accumulation_error_nominal: at most 1 mV | 0.8391 |"
+    assert rows["frame.error_mv at vcm_source_ohm=2.2k"] == (
+        "| frame.error_mv at vcm_source_ohm=2.2k | soft_vcm_error: at most 1 mV, held at ff_125C_1v98 "
+        "| **1.0217 miss** |")

@@ -33,4 +33,4 @@ Both runs are `signoff sim signoff/korrmac.toml model --corner tt_027C_1v80` wit
 
 The sign split of 99f0ca0 is computed from that run's parameters with the later charge standing for the first one, which is what the old model did. On transistors the two frames give -0.0052 mV with the same circuits. The top-side half dummy of 99f0ca0 took the later charge from about 1.01 fC to 0.02 fC, but the extra charge of slot 0 stayed near 0.45 fC (in the CI run of 104f85c the positive charge of 1.232 fC was the mean of slot 0 and slot 2, which puts slot 0 near 1.45 fC).
 
-Note that signoff reports row model_agreement as not measured for the d83be76 run. A figure of 0.0307 mV against a limit of 1.5 mV looks to it like a missing unit prefix, and the model bench needs `as_printed = ["delta_mv"]` in signoff/korrmac.toml before the row is judged.
+signoff first reported row model_agreement as not measured for the d83be76 run, because a figure of 0.0307 mV against a limit of 1.5 mV looked to it like a missing unit prefix. The model bench now lists delta_mv in as_printed. In the CI run of 1663796 (extracted core, the park term of the model in place as well) delta_mv was 0.031, 0.014, 0.038 and 0.110 mV at tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_125C_1v98, against 0.47, 0.31, 1.09 and 0.45 mV in the CI run of 104f85c.

@@ -28,4 +28,4 @@ The sampling instants are unchanged. The turn-off of top_gnd at the fall of p1e 
 | `drive` bench at tt_027C_1v80 on the RTL before the change | decode_errors = 32, reset_errors = 2 |
 | `make flow` | setup slack 1.846 ns, hold slack 0.293 ns, 0 DRC, 0 antenna violations |
 
-The drive bench samples top_gnd at 975 ns into every slot and 25 ns after the release of rst_n, besides its earlier points. The frame that showed the error was not rerun here, so the leak and the frame error with the fix are not measured in this note.
+The drive bench samples top_gnd at 975 ns into every slot and 25 ns after the release of rst_n, besides its earlier points. The codechange bench (code -7 at vin = 1.0 V interleaved with code 0, against the same taps grouped, row code_change) was built afterwards. At ff_125C_1v98, with the extracted core and the other blocks schematic, it gave code_change_mv = 0.856 on the logic before the change (commit 99a8ef3, `signoff sim`) and 0.020 with the hold, also in the CI run of 1663796.

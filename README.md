@@ -49,38 +49,28 @@ The datasheet is doc/datasheet.rst. Sizes and their reasons are in doc/sizing.rs
 
 ## Results
 
-The figures below are from one CI run: `.ci/run` on a clean clone of commit 104f85c, on 2026-12-25, 8 cores, empty HOME, 1744 s of wall time. `signoff run` gave SIGNOFF PASS for signoff/korrmac.toml (29 of 29 rows met) and for signoff/korrmac_core.toml, and signoff/pending was empty. All four planted faults were caught: the short output cascode fails the swing row (55.3 dB), the missing feedback unit fails the accumulation error row (16.8 to 18.1 mV), the copied vcm select of the logic fails the logic bench (3562 failures), and the crossed finger of the input pair fails LVS of the drawn core. The missing feedback unit also moves the model: the model bench, run once with that patch at tt outside CI, prints a full-scale step of 411.4 mV instead of 396.7 mV and an error of 17.2 mV, and still agrees with the transistors within 0.48 mV because it reads Cf from the netlist. The commits after 104f85c change only documents and notes, the table and plot generators (doc/results.py, doc/datasheet_tables.py, model/linearity.py, layout/plot_core.py and flow/plot.py, none of which CI runs apart from the unit tests of the first two) and the generated tables and plots. A later commit, 12a2571, also changes model/bench.py, which CI runs: its fit of the fixed charges now calls the model's own equations instead of a copy of them. A second `.ci/run` on a clean clone of 12a2571 (1364 s, SIGNOFF PASS for both configurations, every fault caught) gave a values.csv from which doc/results.py and doc/datasheet_tables.py write tables identical to those below. doc/results.py writes the tables below from that run's build/signoff/korrmac/spec/values.csv, and the datasheet (doc/datasheet.rst) holds the same rows with the model's figures beside them.
-
-korrmac_core is drawn, so every bench that holds it (ota_ac, loop, frame, patterns, fullscale, startup and model) simulates its extracted netlist, while the array, latch, drivers and logic are schematic. The netlist column says which. signoff labels a bench "schematic" as soon as one of its blocks is, so its own values.csv calls the integrator phase margin, the whole-cell rows and the model row schematic although the OTA in them is the extracted core. The offset, swing, noise and operating-margin benches instantiate the OTA and bias schematics, as the specification judges those rows on the schematic. The lines marked "schematic" under a row repeat it with every block schematic, from one `signoff sim --schematic --samples 0` run of the benches ota_ac, loop, startup, frame, model and patterns with the circuits and benches of commit 104f85c, to show what extraction changes. The target column gives the plan's design targets. The logic rows run the RTL in Icarus and the routed standard cells, and no corner of the cell bears on them.
+The figures below are from `.ci/run` on a clean clone of commit 1663796 (2026-12-25, 8 cores, empty HOME, 1956 s), in which `signoff run` gave SIGNOFF PASS for signoff/korrmac.toml and signoff/korrmac_core.toml, with signoff/pending empty and every planted fault caught.
 
 Rows of the specification:
 
 | row | limit | target | tt_027C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | ota_gain | ≥ 66 dB | 72 | 74.92 | 75.64 | 73.75 | 73.33 | extracted core | met |
-| ota_gain, schematic | | | 74.95 | 75.7 | 73.8 | 73.35 | schematic | met on the schematic |
 | integrator_pm | ≥ 60 deg | 65 | 73.22 | 70.46 | 74.38 | 72.12 | extracted core, other blocks schematic | met |
-| integrator_pm, schematic | | | 73.61 | 70.89 | 74.81 | 72.5 | schematic | met on the schematic |
 | ota_offset | ≤ 2.5 mV |  | 1.152 |  |  |  | schematic (sigma of 40 samples) | met |
 | ota_offset_stretch | ≤ 1.5 mV |  | 1.152 |  |  |  | schematic (sigma of 40 samples) | stretch met |
 | output_swing | ≥ 60 dB |  |  | 72.28 |  |  | schematic | met |
 | ota_noise_stretch | ≤ 40 uVrms |  | 26.07 |  |  |  | schematic | stretch met |
-| accumulation_error | ≤ 6 mV | 4 | 2.847 | 2.388 | 2.406 | 3.862 | extracted core, other blocks schematic | met |
-| accumulation_error, schematic | | | 2.782 | 2.378 | 2.389 | 3.793 | schematic | met on the schematic |
+| accumulation_error | ≤ 6 mV | 4 | 0.3545 | 0.3912 | 0.2837 | 0.7385 | extracted core, other blocks schematic | met |
 | wake_corners | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core, other blocks schematic | met |
-| wake_corners, schematic | | | 0 | 0 | 0 | 0 | schematic | met on the schematic |
 | wake_typical | ≤ 0 |  | 0 |  |  |  | extracted core, other blocks schematic | met |
-| wake_typical, schematic | | | 0 |  |  |  | schematic | met on the schematic |
 | supply_current | ≤ 300 uA |  | 99.98 |  |  |  | extracted core, other blocks schematic | met |
-| supply_current, schematic | | | 99.95 |  |  |  | schematic | met on the schematic |
 | startup | ≤ 10 us |  | 1.9 | 1.9 | 1.9 | 1.9 | extracted core, other blocks schematic | met |
-| startup, schematic | | | 1.9 | 1.9 | 1.9 | 1.9 | schematic | met on the schematic |
-| model_agreement | ≤ 1.5 mV |  | 0.4731 | 0.3073 | 1.094 | 0.4502 | extracted core, other blocks schematic | met |
-| model_agreement, schematic | | | 0.4383 | 0.299 | 1.104 | 0.2925 | schematic | met on the schematic |
+| model_agreement | ≤ 1.5 mV |  | 0.0308 | 0.014 | 0.0382 | 0.1099 | extracted core, other blocks schematic | met |
 | logic_bench | ≤ 0 |  | 0 |  |  |  | RTL in Icarus | met |
 | logic_reset | ≤ 0 |  | 0 |  |  |  | RTL in Icarus | met |
-| flow_setup_slack | ≥ 0 ns |  | 2.004 |  |  |  | routed sky130hd cells | met |
-| flow_hold_slack | ≥ 0 ns |  | 0.291 |  |  |  | routed sky130hd cells | met |
+| flow_setup_slack | ≥ 0 ns |  | 1.846 |  |  |  | routed sky130hd cells | met |
+| flow_hold_slack | ≥ 0 ns |  | 0.293 |  |  |  | routed sky130hd cells | met |
 | flow_drc | ≤ 0 |  | 0 |  |  |  | routed sky130hd cells | met |
 | flow_antenna | ≤ 0 |  | 0 |  |  |  | routed sky130hd cells | met |
 
@@ -90,26 +80,34 @@ Rows of the project's own configuration:
 |---|---|---|---|---|---|---|---|---|
 | tail_headroom | ≥ 0.1 V |  | 0.6749 | 0.3725 | 0.6387 | 1.031 | schematic | met |
 | ota_systematic_offset | -0.17 to 0.17 mV |  | -0.01334 | -0.06768 | -0.02289 | 0.05563 | schematic | met |
-| sign_skew | ≤ 0.5 mV |  |  | 0.0241 |  | 0.2448 | extracted core, other blocks schematic | met |
-| sign_skew, schematic | | |  | 0.0257 |  | 0.2557 | schematic | met on the schematic |
-| restart_spread | ≤ 0.2 mV |  | 0.0093 | 0.0034 | 0.002 | 0.0106 | extracted core, other blocks schematic | met |
-| restart_spread, schematic | | | 0.0108 | 0.0028 | 0.014 | 0.0106 | schematic | met on the schematic |
+| sign_skew | ≤ 0.5 mV |  |  | 0.0239 |  | 0.0663 | extracted core, other blocks schematic | met |
+| restart_spread | ≤ 0.2 mV |  | 0.0058 | 0.0036 | 0.002 | 0.0104 | extracted core, other blocks schematic | met |
+| accumulation_error_nominal | ≤ 1.0 mV |  | 0.3545 | 0.3912 | 0.2837 | 0.7385 | extracted core, other blocks schematic | met |
+| code_change | ≤ 0.2 mV |  |  |  |  | 0.0203 | extracted core, other blocks schematic | met |
+| soft_vcm_error | ≤ 1.0 mV |  |  | 0.4529 |  | 0.842 | extracted core, other blocks schematic (vcm_source_ohm=2.2k) | met |
+| soft_vcm_restart | ≤ 0.2 mV |  |  | 0.0892 |  | 0.0109 | extracted core, other blocks schematic (vcm_source_ohm=2.2k) | met |
+| soft_vcm_sign_skew | ≤ 0.5 mV |  |  | 0.0631 |  | 0.0667 | extracted core, other blocks schematic (vcm_source_ohm=2.2k) | met |
+| soft_vcm_wake | ≤ 0 |  |  | 0 |  | 0 | extracted core, other blocks schematic (vcm_source_ohm=2.2k) | met |
 | output_swing_hot | ≥ 60 dB |  |  |  | 60.6 |  | schematic | met |
 | latch_trip | -3 to 3 mV |  | 0.25 | -0.25 | 0.25 | -0.25 | schematic | met |
 | latch_offset | ≤ 3 mV |  | 2.505 |  |  |  | schematic (sigma of 40 samples) | met |
-| bbm_reset | ≥ 1 ns |  | 2.323 | 3.97 | 3.559 | 1.71 | schematic | met |
-| bbm_top_plates | ≥ 1 ns |  | 59.7 | 59.5 | 59.61 | 59.75 | schematic | met |
+| bbm_reset | ≥ 1 ns |  | 2.323 | 3.97 | 3.558 | 1.71 | schematic | met |
+| bbm_top_plates | ≥ 1 ns |  | 9.705 | 9.503 | 9.608 | 9.753 | schematic | met |
 | bbm_input_plates | ≥ 1 ns |  | 49.78 | 49.63 | 49.7 | 49.81 | schematic | met |
 | drive_decode | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic | met |
 | drive_sequence | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic | met |
 | drive_reset_state | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic | met |
-| frame_mismatch | ≤ 2 mV |  | 2.228 |  |  |  | extracted core, other blocks schematic (sigma of 8 samples) | stretch missed |
+| frame_mismatch | ≤ 2 mV |  | 3.845 |  |  |  | extracted core, other blocks schematic (sigma of 16 samples) | stretch missed |
 
-The model (model/korrmac.py) agrees with the transistors within 0.47, 0.31, 1.09 and 0.45 mV at vint over every restart and tap of the reference frames at the four corners (row model_agreement). It predicts a spread of 3.59 mV for the error of a full-scale frame at tt, from its offset gain of 3.11 and the 1.152 mV offset sigma of row ota_offset. The mismatch frames (row frame_mismatch, stretch) give 2.23 mV with the extracted core. The earlier all-schematic run of commit 4779042, with the same circuits, gave 6.42 mV. Eight samples fix a sigma only to within about a factor of 1.5 either way, so both agree with the prediction. The offset is untrimmed, as the specification asks, so the spread is stated and not designed away. The noise at vint is estimated at 116 to 186 uVrms over the corners, from kT/C and a .noise analysis of the OTA, because ngspice has no periodic noise analysis.
+korrmac_core is drawn, so every bench that holds it (ota_ac, loop, frame, codechange, patterns, fullscale, startup and model) simulates its extracted netlist, while the array, latch, drivers and logic are schematic. signoff labels such a bench "schematic" in its own values.csv because one of its blocks is, and the netlist column says what was simulated. The offset, swing, noise and operating-margin benches instantiate the OTA and bias schematics, as the specification judges those rows on the schematic. The rows marked vcm_source_ohm=2.2k run the reference frames with vcm behind 2.2 kOhm. The target column gives the plan's design targets. The logic rows run the RTL in Icarus and the routed standard cells, and no corner of the cell bears on them.
 
-`make linearity` sweeps every code against the input at each corner with the model and the parameters of the CI run. The largest error is -4.31 mV, at ff_125C_1v98 with code +7 and vin = 1.0 V, and none of the 1215 points at any corner exceeds the 6 mV of the accumulation error row (doc/linearity.md, doc/linearity.png).
+The four planted faults were caught in the same run: the short output cascode fails output_swing, the missing feedback unit fails accumulation_error, the copied vcm select of the logic fails logic_bench, and the crossed finger of the input pair fails LVS of the drawn core.
 
-Every crossing of the specification's ranges (`make crossings`, crossings/crossings.md, run on commit 512fdf3 with the same circuits) meets every row. The least margins there are 66.0 deg of phase margin at ss_n40C_1v62 with low cap, 60.6 dB of swing gain at fs_125C_1v62 and 1.50 ns of break-before-make gap at ff_n40C_1v98.
+The model (model/korrmac.py) agrees with the transistors within 0.031, 0.014, 0.038 and 0.110 mV at vint over every restart and tap of the reference frames (row model_agreement), against 0.47, 0.31, 1.09 and 0.45 mV before the first tap got its own fixed charge (CI run of commit 104f85c). The offset reaches vint 3.44 times at tt, and `make mismatch` (doc/mismatch.md, 40 seeds at tt, run outside CI on the circuits of commit 1663796) gives a spread of 4.06 mV sigma for the error of a full-scale frame with the extracted core. The model predicts 3.96 mV from its offset gain and the offset sigma of row ota_offset, and 13 % of parts beyond the 6 mV of the accumulation error at tt. The 16 seeds of row frame_mismatch give 3.85 mV. The offset is untrimmed, as the specification asks, so the spread is stated and not designed away. The noise at vint is estimated at 116 to 186 uVrms over the corners, from kT/C and a .noise analysis of the OTA, because ngspice has no periodic noise analysis.
+
+`make linearity` sweeps every code against the input at each corner with the model and the parameters of the CI run. The largest error is +0.63 mV, at ff_125C_1v98 with code -7 and vin = 1.0 V (doc/linearity.md, doc/linearity.png).
+
+`make crossings` (crossings/crossings.md, run outside CI on the circuits of the CI run) runs each block's shortest bench at the crossings of the specification's ranges. The least margins there are 66.0 deg of phase margin at ss_n40C_1v62 with low cap, 60.6 dB of swing gain at fs_125C_1v62 and 1.50 ns of break-before-make gap at ff_n40C_1v98. One own row is missed there: with vcm behind 2.2 kOhm the reference frames at ff_n40C_1v98 end 1.02 mV from their ideal, over the 1.0 mV of soft_vcm_error (0.84 mV behind 1 kOhm, and far inside the 6 mV of the accumulation error). The case is listed in the crossings table and in doc/notes/vcm-source-impedance.md.
 
 ## Layout
 
@@ -185,3 +183,5 @@ The project needs `signoff`, the sign-off command of this workplace, besides ngs
 `make flow` runs flow/run.py, which takes korrmac_ctrl through the kit's OpenROAD-flow-scripts on 2 cores in build/flow/ (about 100 s) and then times the routed block with its extracted parasitics, once at ss_n40C_1v60 and once at ff_n40C_1v95, with a 5% derate. It is the `flow` bench of signoff/korrmac.toml. The constraints in flow/korrmac_ctrl.sdc follow the Ports table. They time the register paths of the four phases, the decision input, the recovery and removal of rst_n at the registers on p1 and p1e, and a 5 ns bound from each phase, register or code input to the switch gates and strobe. wake is left untimed. The skew between the switch gates is not timed either, and is left to the break-before-make of the drivers, which the drive bench judges with the RTL's ideal gate delays. flow/korrmac_ctrl.png is generated from the routed GDS by `make flow-png`.
 
 The model (model/korrmac.py) takes its parameters from block simulations that its bench (model/bench.py, the `model` bench of signoff/korrmac.toml) makes at each corner, and is compared there with the reference frames on transistors. `make linearity` reads the parameter files of the last `make signoff` run, or of `make model` with `MODEL_RUN='build/model/*/spec/model'`, and takes under a minute. It runs outside CI, and its table and plot are generated files.
+
+`make mismatch` runs the offset bench and the fullscale bench over 40 seeds at tt_027C_1v80, the fullscale bench once with the extracted core and once with every block schematic, and the model bench at that corner, about 40 minutes on 8 cores. model/mismatch.py then writes every seed, the spreads and the model's prediction into doc/mismatch.md, a generated file (`make mismatch-table` rewrites it from the runs in build/mismatch).

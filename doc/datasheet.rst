@@ -16,7 +16,7 @@ Design
 
 The integrator is a PMOS-input folded-cascode OTA with a wide-swing cascode bias and a 4.0 pF load. Its non-inverting input is vss, so the summing node sits at ground and the top-plate switches are single nMOS devices. The weight array holds 1, 2 and 4 units of a 100 fF cap_mim_m3_1 on one shared top plate, and Cf is 28 of the same units. Each input plate takes vin on one phase and vcm on the other, and a negative code swaps the two phases, so the sign costs no second array. The top plate is released from vss (p1e) and from the summing node (p2e) 10 ns before the plates are switched, so the charge injection of the plate switches does not reach Cf. The switch from the top plate to the summing node carries a half-size dummy on each side, because both of its sides hold charge when it opens. Between slots, from the fall of p2 to the rise of p1e, the top plate is held on vss, so a plate that changes code cannot pull it below ground.
 
-Between frames Cf is reset. The summing node is tied to vss through cfs, cfo is tied to vcm and vint is parked on vcm during p1 of slot 0. The summing node is released alone at the fall of p1e, and the ties open at the fall of p1. korrmac_drive buffers every switch control with kit standard cells and puts each break at least 1 ns ahead of its make. The reset returns up to about 2.8 pC to vcm (CL through the park and Cf through the cfo tie), and vcm must settle before the tie opens, so its source impedance must not exceed 2.2 kOhm.
+Between frames Cf is reset. The summing node is tied to vss through cfs, cfo is tied to vcm and vint is parked on vcm during p1 of slot 0. The summing node is released alone at the fall of p1e, and the ties open at the fall of p1. korrmac_drive buffers every switch control with kit standard cells and puts each break at least 1 ns ahead of its make. The reset returns up to about 2.8 pC to vcm (CL through the park and Cf through the cfo tie), and vcm must settle before the tie opens, so its source impedance must not exceed 2.2 kOhm. At that impedance the nominal error stays under 1.0 mV at every sign-off corner, and reaches 1.02 mV at the ff_n40C_1v98 crossing.
 
 .. code-block:: text
 

@@ -107,7 +107,7 @@ The model (model/korrmac.py) agrees with the transistors within 0.031, 0.014, 0.
 
 `make linearity` sweeps every code against the input at each corner with the model and the parameters of the CI run. The largest error is +0.63 mV, at ff_125C_1v98 with code -7 and vin = 1.0 V (doc/linearity.md, doc/linearity.png).
 
-`make crossings` (crossings/crossings.md, run outside CI on the circuits of the CI run) runs each block's shortest bench at the crossings of the specification's ranges. The least margins there are 66.0 deg of phase margin at ss_n40C_1v62 with low cap, 60.6 dB of swing gain at fs_125C_1v62 and 1.50 ns of break-before-make gap at ff_n40C_1v98. One own row is missed there: with vcm behind 2.2 kOhm the reference frames at ff_n40C_1v98 end 1.02 mV from their ideal, over the 1.0 mV of soft_vcm_error (0.84 mV behind 1 kOhm, and far inside the 6 mV of the accumulation error). The case is listed in the crossings table and in doc/notes/vcm-source-impedance.md.
+`make crossings` (crossings/crossings.md, run outside CI on the circuits of the CI run) runs each block's shortest bench at the crossings of the specification's ranges. The least margins there are 66.0 deg of phase margin at ss_n40C_1v62 with low cap, 60.6 dB of swing gain at fs_125C_1v62 and 1.50 ns of break-before-make gap at ff_n40C_1v98. One own row is missed there: with vcm behind 2.2 kOhm the reference frames at ff_n40C_1v98 end 1.02 mV from their ideal, over the 1.0 mV of soft_vcm_error (0.84 mV behind 1 kOhm and 0.94 mV behind 1.5 kOhm, and far inside the 6 mV of the accumulation error). The case is listed in the crossings table and in doc/notes/vcm-source-impedance.md.
 
 ## Layout
 

@@ -38,4 +38,4 @@ The frame bench was then run with vcm behind 1.5 to 3.3 kOhm at the other corner
 | ss_125C_1v62 | 3.3 kOhm | 0.42 | 0.24 | 0.16 |
 | ff_125C_1v98 | 3.3 kOhm | 0.89 | 0.016 | 0.064 |
 
-The cell is specified for vcm behind at most 2.2 kOhm, where every row holds at every corner. The rows soft_vcm_error, soft_vcm_restart, soft_vcm_sign_skew and soft_vcm_wake hold it at ss_n40C_1v62 and ff_125C_1v98, and the frame bench prints the largest step of vcm away from its source (vcm_excursion_mv).
+The cell is specified for vcm behind at most 2.2 kOhm, where every row holds at every corner of the sign-off runs. At the ff_n40C_1v98 crossing (`make crossings`) the reference frames with vcm behind 2.2 kOhm end 1.02 mV from their ideal, 0.02 mV over the 1.0 mV of soft_vcm_error and well inside the 6 mV of the accumulation error, while the same frames behind 1 kOhm end 0.84 mV and behind 1.5 kOhm 0.94 mV from it (`signoff sim` of the frame bench at that crossing). That case is listed here and in the crossings table, not mended. A source of at most 1.5 kOhm holds every row at the crossings as well. The rows soft_vcm_error, soft_vcm_restart, soft_vcm_sign_skew and soft_vcm_wake hold it at ss_n40C_1v62 and ff_125C_1v98, and the frame bench prints the largest step of vcm away from its source (vcm_excursion_mv).

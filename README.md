@@ -49,7 +49,7 @@ The datasheet is doc/datasheet.rst. Sizes and their reasons are in doc/sizing.rs
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit 1663796 (2026-12-25, 8 cores, empty HOME, 1956 s), in which `signoff run` gave SIGNOFF PASS for signoff/korrmac.toml and signoff/korrmac_core.toml, with signoff/pending empty and every planted fault caught.
+The figures below are from `.ci/run` on a clean clone of commit 292edd1 (2026-12-26, 8 cores, empty HOME, 1681 s), in which `signoff run` gave SIGNOFF PASS for signoff/korrmac.toml and signoff/korrmac_core.toml, with signoff/pending empty and every planted fault caught.
 
 Rows of the specification:
 
@@ -103,7 +103,7 @@ korrmac_core is drawn, so every bench that holds it (ota_ac, loop, frame, codech
 
 The four planted faults were caught in the same run: the short output cascode fails output_swing, the missing feedback unit fails accumulation_error, the copied vcm select of the logic fails logic_bench, and the crossed finger of the input pair fails LVS of the drawn core.
 
-The model (model/korrmac.py) agrees with the transistors within 0.031, 0.014, 0.038 and 0.110 mV at vint over every restart and tap of the reference frames (row model_agreement), against 0.47, 0.31, 1.09 and 0.45 mV before the first tap got its own fixed charge (CI run of commit 104f85c). The offset reaches vint 3.44 times at tt, and `make mismatch` (doc/mismatch.md, 40 seeds at tt, run outside CI on the circuits of commit 1663796) gives a spread of 4.06 mV sigma for the error of a full-scale frame with the extracted core. The model predicts 3.96 mV from its offset gain and the offset sigma of row ota_offset, and 13 % of parts beyond the 6 mV of the accumulation error at tt. The 16 seeds of row frame_mismatch give 3.85 mV. The offset is untrimmed, as the specification asks, so the spread is stated and not designed away. The noise at vint is estimated at 116 to 186 uVrms over the corners, from kT/C and a .noise analysis of the OTA, because ngspice has no periodic noise analysis.
+The model (model/korrmac.py) agrees with the transistors within 0.031, 0.014, 0.038 and 0.110 mV at vint over every restart and tap of the reference frames (row model_agreement), against 0.47, 0.31, 1.09 and 0.45 mV before the first tap got its own fixed charge (CI run of commit 104f85c). The offset reaches vint 3.44 times at tt, and `make mismatch` (doc/mismatch.md, 40 seeds at tt, run outside CI on the circuits of commit 292edd1) gives a spread of 4.06 mV sigma for the error of a full-scale frame with the extracted core. The model predicts 3.96 mV from its offset gain and the offset sigma of row ota_offset, and 13 % of parts beyond the 6 mV of the accumulation error at tt. The 16 seeds of row frame_mismatch give 3.85 mV. The offset is untrimmed, as the specification asks, so the spread is stated and not designed away. The noise at vint is estimated at 116 to 186 uVrms over the corners, from kT/C and a .noise analysis of the OTA, because ngspice has no periodic noise analysis.
 
 `make linearity` sweeps every code against the input at each corner with the model and the parameters of the CI run. The largest error is +0.63 mV, at ff_125C_1v98 with code -7 and vin = 1.0 V (doc/linearity.md, doc/linearity.png).
 

@@ -81,12 +81,12 @@ def parse_output(bench, corner, text):
     if not any(FIGURE.fullmatch(item) for item in items):
         run.failure = result
         return run
-    items = [(item, "") for item in items]
-    items += [(item, settings) for settings, figures in variants.items() for item in figures.split(", ")]
-    for item, settings in items:
+    items = [(item, "", result) for item in items]
+    items += [(item, settings, figures) for settings, figures in variants.items() for item in figures.split(", ")]
+    for item, settings, line in items:
         match = FIGURE.fullmatch(item)
         if not match:
-            raise ValueError(f"{bench} {corner}: garbled figure {item!r} in {result!r}")
+            raise ValueError(f"{bench} {corner}: garbled figure {item!r} in {line!r}")
         name, value = match.groups()
         name = variant_name(name, settings) if settings else name
         # a figure printed more than once in a run comes as its range, low..high

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 iiref 0 iref dc 10u
 
 * loop broken at the OTA's inverting input by double injection
-xcore vdd 0 iref 0 gate vint korrmac_core
+xcore vdd 0 iref 0 gate vint vcm vint azs 0 vdd vdd korrmac_core
 vi gate sum dc 0 ac 0
 ii 0 gate dc 0 ac 0
 
@@ -13,7 +13,7 @@ xarray vdd 0 vin vcm vth sum vint
 + gnd_n gnd_p sum_n sum_p
 + vin2_n vin2_p vin1_n vin1_p vin0_n vin0_p
 + vcm2_n vcm2_p vcm1_n vcm1_p vcm0_n vcm0_p
-+ cfs_n cfs_p cfo_n cfo_p tie_n tie_p korrmac_array
++ cfs_n cfs_p cfo_n cfo_p tie_n tie_p tie_n tie_p korrmac_array
 xlatch vdd 0 vint vth 0 q qb korrmac_latch
 cvint vint 0 50f
 

@@ -3,7 +3,9 @@ korrmac ota input offset and its mismatch budget
 
 vdd vdd 0 {vdd}
 iref 0 iref 10u
-xdut vdd 0 iref 0 inn out core_schematic
+* auto-zero mode off: the storage node tied to vcm, the az switch open
+vvcm vcm 0 0.8
+xdut vdd 0 iref 0 inn out vcm out azs 0 vdd vdd core_schematic
 cload out 0 70f
 
 * servo: inn settles where out sits at vset

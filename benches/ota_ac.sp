@@ -3,7 +3,9 @@ korrmac ota open-loop gain and unity-gain frequency
 
 vdd vdd 0 {vdd}
 iref 0 iref 10u
-xdut vdd 0 iref 0 inn out korrmac_core
+* auto-zero mode off: the storage node tied to vcm, the az switch open
+vvcm vcm 0 0.8
+xdut vdd 0 iref 0 inn out vcm out azs 0 vdd vdd korrmac_core
 
 * pin load and latch input
 cload out 0 70f

@@ -6,7 +6,9 @@ vdd vdd 0 {vdd}
 * open loop for the small-signal gain at each output level, its input found by
 * the servo and then frozen
 iref 0 iref 10u
-xdut vdd 0 iref 0 inn out core_schematic
+* auto-zero mode off: the storage node tied to vcm, the az switch open
+vvcm vcm 0 0.8
+xdut vdd 0 iref 0 inn out vcm out azs 0 vdd vdd core_schematic
 cload out 0 70f
 vset set 0 0.8
 eservo inn hold out set 100
@@ -15,7 +17,7 @@ vhold hold 0 dc 0 ac 1
 * integrator loop for the slew: cf through the output gate, summing node load,
 * and a charge kick of 2.8 pF x 0.4 V for each 0.4 V output step
 iref_loop 0 iref_loop 10u
-xloop vdd 0 iref_loop 0 sum vint core_schematic
+xloop vdd 0 iref_loop 0 sum vint vcm vint azs_loop 0 vdd vdd core_schematic
 cload_loop vint 0 70f
 rgate vint cfo 5k
 cf cfo sum 2.8p

@@ -4,7 +4,7 @@
 + gnd_n gnd_p sum_n sum_p
 + vin2_n vin2_p vin1_n vin1_p vin0_n vin0_p
 + vcm2_n vcm2_p vcm1_n vcm1_p vcm0_n vcm0_p
-+ cfs_n cfs_p cfo_n cfo_p tie_n tie_p
++ cfs_n cfs_p cfo_n cfo_p tie_n tie_p park_n park_p
 
 * unit capacitor: 6.92 um square gives 100 fF with the kit's 0.15 um edge growth
 * top plate (c0) faces the summing side, where parasitics would cost charge
@@ -93,8 +93,9 @@ xnctie cfo tie_n vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 
 xpctie cfo tie_p vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * park holds vint on vcm while the loop is open, same size as the cfo gate
-xnpark vint tie_n vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xppark vint tie_p vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* its own gate lines, because the auto-zero mode opens it before the ties
+xnpark vint park_n vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xppark vint park_p vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * decoupling
 * 1 pF on vth so the latch's kickback through the 10 kOhm source stays small

@@ -1,4 +1,4 @@
-.subckt korrmac_ota vdd vss inp inn out vbp vbpc vbnc vbn
+.subckt korrmac_ota vdd vss inp inn out vbp vbpc vbnc vbn vcm azs
 
 * tail, I0 = 40 uA
 xtail1 common vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ L = 2 for output resistance, gm/ID near 10 leaves 0.37 V of tail headroom at ss_n40C_1v62
@@ -41,6 +41,14 @@ xcascpl1 diode vbpc mirror_left vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.6
 xcascpl2 diode vbpc mirror_left vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58
 xcascpr1 out vbpc mirror_right vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58
 xcascpr2 out vbpc mirror_right vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58
+
+* auto-zero port, about an eighth of the pair's gm, on the mirror's low-impedance nodes
+* the azs side pulls on the output branch, so a rise of azs lowers out and the az loop is negative
+xauxr1 mirror_left vcm aux_common vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um a side at 2 uA sits near gm/ID 22, gm/gm_aux 7 to 8 at every corner; 16 um2 keeps its scaled term at 0.26 mV
+xauxr2 mirror_left vcm aux_common vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xauxs1 mirror_right azs aux_common vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xauxs2 mirror_right azs aux_common vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xauxtail aux_common vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.4 of a sink unit, 4 uA; its drain sits 0.25 to 0.35 V up, above the unit's 0.14 V Vdsat
 
 * load, 40 units of 100 fF
 xload1 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 4.0 pF keeps 65 deg in hold at the ss low-cap crossing, where 3.2 pF left 61 deg

@@ -99,7 +99,8 @@ def core_deck(vdd, vcm, bits, feedback, width, length):
 {header(vdd)}
 * open loop, servo frozen at the input that holds out at vcm
 iref 0 iref 10u
-xdut vdd 0 iref 0 inn out korrmac_core
+vvcmref vcmref 0 {vcm}
+xdut vdd 0 iref 0 inn out vcmref out azs 0 vdd vdd korrmac_core
 cload out 0 50f
 vset set 0 {vcm}
 eservo inn hold out set 100
@@ -107,7 +108,7 @@ vhold hold 0 dc 0 ac 0
 
 * output held at vcm as by the park, input swept about its balance
 iref3 0 iref3 10u
-xpark vdd 0 iref3 0 innpark outpark korrmac_core
+xpark vdd 0 iref3 0 innpark outpark vcmref outpark azspark 0 vdd vdd korrmac_core
 vparkout outpark 0 {vcm}
 vparkin innpark 0 0
 
@@ -117,7 +118,7 @@ vunit unit 0 dc 0 ac 1
 * transfer phase: Cf from out to the summing node, the top plate on it, bottom plates at vcm
 * noiseless megaohm resistors only set the operating point
 iref2 0 iref2 10u
-xloop vdd 0 iref2 0 sumloop outloop korrmac_core
+xloop vdd 0 iref2 0 sumloop outloop vcmref outloop azsloop 0 vdd vdd korrmac_core
 cloadloop outloop 0 50f
 {units('cf', feedback, 'sumloop', 'outloop', width, length)}{units('ctop', sum(bits), 'toploop', '0', width, length)}
 vtopjoin toploop sumloop dc 0

@@ -6,6 +6,7 @@ module korrmac_ctrl (
     input  logic       p2,
     input  logic       p2e,
     input  logic       rst_n,
+    input  logic       az,
     input  logic       sgn,
     input  logic [2:0] mag,
     input  logic       decision,
@@ -16,11 +17,14 @@ module korrmac_ctrl (
     output logic       cfs_join,
     output logic       cfo_join,
     output logic       cf_tie,
+    output logic       park,
+    output logic       az_join,
     output logic       strobe,
     output logic       wake
 );
 
-    logic [2:0] slot;
+    logic [3:0] slot;
+    logic       reset_slot;
     logic       running;
     logic       reset_window;
     logic       strobed;
@@ -28,14 +32,25 @@ module korrmac_ctrl (
     logic       ground_set;
     logic       ground_clear;
     logic       ground_hold;
+    logic       az_release;
+    logic       az_settled;
+    logic       tie;
 
     // tap counter
-    // It resets to 7 so that the first rise of p1 after rst_n opens slot 0.
+    // It resets to 7 so that the first rise of p1 after rst_n opens slot 0,
+    // or the reset slot R (8) in the auto-zero mode, which runs R, 0 .. 7.
     always_ff @(posedge p1 or negedge rst_n)
         if (!rst_n)
-            slot <= 3'd7;
+            slot <= 4'd7;
+        else if (slot == 4'd7)
+            slot <= az ? 4'd8 : 4'd0;
+        else if (slot == 4'd8)
+            slot <= 4'd0;
         else
-            slot <= slot + 3'd1;
+            slot <= slot + 4'd1;
+
+    // slot R is the only count with its top bit set, so this is a register output
+    assign reset_slot = slot[3];
 
     // low until the first slot 0 opens
     always_ff @(posedge p1 or negedge rst_n)
@@ -54,13 +69,13 @@ module korrmac_ctrl (
         if (!rst_n)
             reset_window <= 1'b1;
         else
-            reset_window <= slot == 3'd7;
+            reset_window <= slot == 4'd7;
 
     always_ff @(negedge p2 or negedge rst_n)
         if (!rst_n)
             strobed <= 1'b0;
         else
-            strobed <= running && slot == 3'd7;
+            strobed <= running && slot == 4'd7;
 
     // summing plate release, from p1e of slot 0 to p1e of slot 1
     // It is clocked by the fall of p1e rather than decoded from p1 and p1e,
@@ -70,6 +85,22 @@ module korrmac_ctrl (
             cfs_release <= 1'b0;
         else
             cfs_release <= reset_window;
+
+    // auto-zero release and park release in slot R
+    // The release of the summing node follows the fall of p2e, after the az
+    // switch has opened. The park opens at the rise of p2, one register
+    // after the edge, so that no product with p2 can glitch at its fall.
+    always_ff @(negedge p2e or negedge rst_n)
+        if (!rst_n)
+            az_release <= 1'b0;
+        else
+            az_release <= reset_slot;
+
+    always_ff @(posedge p2 or negedge rst_n)
+        if (!rst_n)
+            az_settled <= 1'b0;
+        else
+            az_settled <= reset_slot;
 
     // decision of the last frame
     always_ff @(posedge p1 or negedge rst_n)
@@ -101,23 +132,32 @@ module korrmac_ctrl (
     // top plates
     // p1e rises ahead of the hold's fall, so top_gnd has no gap there. top_sum
     // waits for the hold to clear, which it has not after a release during p2e.
-    assign top_gnd = p1e || ground_hold || !rst_n;
-    assign top_sum = p2e && !ground_hold && rst_n;
+    assign top_gnd = p1e || ground_hold || !rst_n || reset_slot;
+    assign top_sum = p2e && !ground_hold && rst_n && !reset_slot;
 
     // input plates, phases swapped for a negative code
     always_comb
         for (int b = 0; b < 3; b++) begin
-            vin_sel[b] = rst_n && mag[b] && (sgn ? p2 : p1);
-            vcm_sel[b] = !rst_n || !mag[b] || (sgn ? p1 : p2);
+            vin_sel[b] = rst_n && !reset_slot && mag[b] && (sgn ? p2 : p1);
+            vcm_sel[b] = !rst_n || reset_slot || !mag[b] || (sgn ? p1 : p2);
         end
 
     // feedback capacitor reset
-    // The ties are held from rst_n through p1 of the first slot 0.
-    assign cf_tie   = reset_window && (p1 || !running);
+    // The ties are held from rst_n through p1 of the first slot 0, or through
+    // the whole of the first slot R in the auto-zero mode.
+    assign tie      = az ? reset_slot : p1;
+    assign cf_tie   = reset_window && (tie || !running);
     assign cfo_join = !cf_tie;
-    assign cfs_join = !(reset_window && cfs_release && p1);
+    assign cfs_join = az ? !(reset_window && az_release && p2)
+                         : !(reset_window && cfs_release && p1);
+
+    // park and az switch
+    // Without the mode the park is the tie. In the mode the az loop runs while
+    // rst_n is low and until the first slot R, and in p2e of every slot R.
+    assign park    = az ? running && reset_slot && !az_settled : cf_tie;
+    assign az_join = az && (!running || (reset_slot && p2e));
 
     // latch strobe, in the gap after p2 of slot 7
-    assign strobe = strobed && slot == 3'd7;
+    assign strobe = strobed && slot == 4'd7;
 
 endmodule

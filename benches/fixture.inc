@@ -23,12 +23,15 @@ rmag0 mag0_source mag0 100
 rmag1 mag1_source mag1 100
 rmag2 mag2_source mag2 100
 
-xdut vdd 0 iref vin vcm vth p1 p1e p2 p2e rst_n sgn mag2 mag1 mag0 wake vint korrmac
+* auto-zero mode pin, held for the whole run
+.param az_mode=0
+vaz az_source 0 {az_mode*vdd}
+raz az_source az 100
+
+xdut vdd 0 iref vin vcm vth p1 p1e p2 p2e rst_n az sgn mag2 mag1 mag0 wake vint korrmac
 
 * loads
 cvint vint 0 50f
 xwake wake 0 0 vdd vdd wake_load sky130_fd_sc_hd__buf_2
 
-* control logic in Icarus
-.model korrmac_ctrl_logic d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/korrmac_ctrl.vvp"] delay=1p
+.include $ROOT/benches/cosim.inc

@@ -79,8 +79,16 @@ foreach device xcascptop xcascprep1 xcascprep2
   let bias = bias + "$name"^2
 end
 
+let auxiliary = 0
+foreach device xauxr1 xauxr2 xauxs1 xauxs2
+  set name = "inoise_total.m.xdut.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt"
+  let auxiliary = auxiliary + "$name"^2
+end
+let auxiliary = auxiliary + inoise_total.m.xdut.xota.xauxtail.msky130_fd_pr__nfet_01v8^2
+let auxiliary = auxiliary + inoise_total.m.xdut.xnazt.msky130_fd_pr__nfet_01v8_lvt^2
+
 * every device must sit in a group, or the breakdown misleads
-let listed = pair + sinks + ncascodes + mirror + pcascodes + tail + bias
+let listed = pair + sinks + ncascodes + mirror + pcascodes + tail + bias + auxiliary
 let unlisted = abs(inoise_total^2 - listed) / inoise_total^2
 if unlisted > 0.01
   echo "error: the device groups miss part of the noise"
@@ -94,6 +102,9 @@ let ncascodes_uvrms = 1e6 * sqrt(ncascodes)
 let pcascodes_uvrms = 1e6 * sqrt(pcascodes)
 let tail_uvrms = 1e6 * sqrt(tail)
 let bias_uvrms = 1e6 * sqrt(bias)
+let auxiliary_uvrms = 1e6 * sqrt(auxiliary)
+* noise that the auto-zero port adds to the OTA's own, in percent
+let auxiliary_added_pct = 100 * (inoise_total / sqrt(inoise_total^2 - auxiliary) - 1)
 echo "vn_uvrms = $&vn_uvrms"
 echo "sinks_uvrms = $&sinks_uvrms"
 echo "pair_uvrms = $&pair_uvrms"
@@ -102,5 +113,7 @@ echo "ncascodes_uvrms = $&ncascodes_uvrms"
 echo "pcascodes_uvrms = $&pcascodes_uvrms"
 echo "tail_uvrms = $&tail_uvrms"
 echo "bias_uvrms = $&bias_uvrms"
+echo "auxiliary_uvrms = $&auxiliary_uvrms"
+echo "auxiliary_added_pct = $&auxiliary_added_pct"
 .endc
 .end

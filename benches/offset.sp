@@ -42,17 +42,27 @@ foreach device xmirrorl1 xmirrorl2
   let gm_mirror = gm_mirror + @m.xdut.xota.{$device}.msky130_fd_pr__pfet_01v8[gm]
   let area_mirror = area_mirror + @m.xdut.xota.{$device}.msky130_fd_pr__pfet_01v8[w] * @m.xdut.xota.{$device}.msky130_fd_pr__pfet_01v8[l] * 1e12
 end
+let gm_aux = 0
+let area_aux = 0
+foreach device xauxs1 xauxs2
+  let gm_aux = gm_aux + @m.xdut.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let area_aux = area_aux + @m.xdut.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt[w] * @m.xdut.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt[l] * 1e12
+end
 
 * kit AVT per device in mV*um
 let pair_term_mv = sqrt(2) * 5.86 / sqrt(area_pair)
 let sink_term_mv = sqrt(2) * 3.36 / sqrt(area_sink) * gm_sink / gm_pair
 let mirror_term_mv = sqrt(2) * 5.86 / sqrt(area_mirror) * gm_mirror / gm_pair
-let budget_mv = sqrt(pair_term_mv^2 + sink_term_mv^2 + mirror_term_mv^2)
+let aux_term_mv = sqrt(2) * 5.46 / sqrt(area_aux) * gm_aux / gm_pair
+let budget_mv = sqrt(pair_term_mv^2 + sink_term_mv^2 + mirror_term_mv^2 + aux_term_mv^2)
+let gm_ratio = gm_pair / gm_aux
 
 echo "vos_mv = $&vos_mv"
 echo "pair_term_mv = $&pair_term_mv"
 echo "sink_term_mv = $&sink_term_mv"
 echo "mirror_term_mv = $&mirror_term_mv"
+echo "aux_term_mv = $&aux_term_mv"
+echo "gm_ratio = $&gm_ratio"
 echo "budget_mv = $&budget_mv"
 .endc
 .end

@@ -38,6 +38,10 @@ let sink_margin_v = min(sink_left, sink_right)
 let pcasc_margin_v = abs(@m.xdut.xota.xcascpl1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xota.xcascpl1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let diode_node_v = v(xdut.xota.diode)
 let core_current_ua = -i(vdd) * 1e6
+let aux_current_ua = 1e6 * @m.xdut.xota.xauxtail.msky130_fd_pr__nfet_01v8[id]
+let aux_tail_margin_v = @m.xdut.xota.xauxtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xauxtail.msky130_fd_pr__nfet_01v8[vdsat]
+echo "aux_current_ua = $&aux_current_ua"
+echo "aux_tail_margin_v = $&aux_tail_margin_v"
 echo "tail_headroom_v = $&tail_headroom_v"
 echo "casc_margin_v = $&casc_margin_v"
 echo "sink_margin_v = $&sink_margin_v"

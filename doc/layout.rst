@@ -1,13 +1,14 @@
 Layout of korrmac_core
 ======================
 
-korrmac_core, the OTA with its bias and its 4.0 pF load, is drawn by
+korrmac_core (the OTA with its bias and its 4.0 pF load, the auto-zero
+switch and its 1.0 pF storage capacitor Caz) is drawn by
 ``layout/korrmac_core.py`` in gdstk. The transistors and the MIM unit are the
 kit's own Magic generator cells, one cell for each size in the ``DEVICES``
 table at the top of the script. The script writes ``build/layout/devices.tcl``,
 runs Magic on it to generate and write those cells, reads them back and
 places and wires them with straight rectangles and vias. The result is
-``build/layout/korrmac_core.gds``, 104.5 um by 128.0 um.
+``build/layout/korrmac_core.gds``, 114.6 um by 128.0 um.
 
 .. image:: ../layout/korrmac_core.png
    :width: 70%
@@ -15,13 +16,20 @@ places and wires them with straight rectangles and vias. The result is
 Floorplan
 ---------
 
-The transistors sit in three regions stacked from the bottom: the nmos
+Most transistors sit in three regions stacked from the bottom: the nmos
 devices in a p+ ring on vss, the pmos devices in an n+ ring on vdd inside
 one n-well, and the input pair in an n-well of its own whose n+ ring is on
 ``common``. A tap strip of the ring's kind runs between every two rows of a
 region, so that no diffusion lies more than 15 um from a tap. The load
 capacitor is a 4 by 10 array of the 100 fF unit on the left, with a routing
-channel between it and the rings.
+channel between it and the rings. Caz is one more column of ten units on the
+same grid, left of the load.
+
+The OTA's auxiliary pair and the auto-zero switches are placed above the load
+and Caz, left of the channel, in a fourth p+ ring on vss. Its lower row holds
+the switches and sits over the left end of the array, next to Caz. Its upper
+row is the auxiliary pair in a common centroid of its own, with xauxtail at
+its right end.
 
 .. list-table:: Rows, from the bottom, left to right
    :header-rows: 1
@@ -53,9 +61,17 @@ channel between it and the rings.
    * - pair
      - upper, mirrored
      - D B A A B D
+   * - aux
+     - switches
+     - xnaz, xnazd, xnazt
+   * - aux
+     - auxiliary pair
+     - D R S S R D, xauxtail
 
 A is xinp, B is xinn and D a dummy, whose gate, drain, source and well are
-all on ``common``. Every transistor has its gate contacts on one side only.
+all on ``common``. In the auxiliary pair, R is xauxr, S is xauxs and D a
+dummy with every terminal on vss, the net of its body. Every transistor has
+its gate contacts on one side only.
 
 Wiring
 ------
@@ -69,6 +85,16 @@ the channel, one trunk a net. Source tracks of the ring's own net also take
 a via where they cross the ring. The load's top plates are joined by met4
 straps and a bus at the top of the array to the ``out`` trunk, and its bottom
 plates by straps and a bus at the bottom to the ``vss`` trunk.
+
+The switches have fingers of 1 um, which hold two tracks at most, so their row
+has tracks 0.5 um apart and each switch is centred on its own two tracks. The
+aux region's tracks of ``vcm``, ``azs`` and the switch ports run left to met3
+trunks over Caz. The ``azs`` trunk lands on Caz's top-plate strap, which is
+extended above the ``out`` bus because met3 must keep 1.2 um from a MIM's
+bottom plate. The tracks of ``mirror_left``, ``mirror_right``, ``vbn`` and
+``vss`` run right beyond the ring, rise to met4 and cross the channel to the
+trunk of their net, clear of the rings' met2 tracks. The bottom plates of Caz
+join the ``vss`` bus, which runs under its column too.
 
 Ports
 -----
@@ -88,6 +114,9 @@ Ports
    * - iref, inp, inn, out
      - met3
      - top of the net's trunk
+   * - vcm, az_in, azs, az_n, az_p, az_tie
+     - met3
+     - top of the net's trunk over Caz
 
 Sizes
 -----

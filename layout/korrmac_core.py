@@ -5,7 +5,7 @@ import subprocess
 
 import gdstk
 
-# device sizes, as in blocks/korrmac_ota.spice and blocks/korrmac_bias.spice
+# device sizes, as in blocks/korrmac_ota.spice, blocks/korrmac_bias.spice and blocks/korrmac_core.spice
 # key: (kit device, total w of one schematic instance, l, fingers)
 DEVICES = {
     "pair": ("pfet_01v8", 35, 0.5, 4),              # xinp1..4, xinn1..4 and the dummies
@@ -17,10 +17,15 @@ DEVICES = {
     "cascn": ("nfet_01v8", 24, 1.5, 2),             # xcascnl1..2, xcascnr1..2, xcascnrep1..2
     "ref": ("nfet_01v8", 7.5, 2, 1),                # xirefdiode, xpullvbp, xpullvbpc
     "vbnc_diode": ("nfet_01v8", 2.2, 2, 1),         # xvbncdiode
+    "aux": ("nfet_01v8_lvt", 8, 1, 2),              # xauxr1..2, xauxs1..2 and the dummies
+    "aux_tail": ("nfet_01v8", 6, 3, 1),             # xauxtail
+    "az": ("nfet_01v8_lvt", 1, 0.15, 1),            # xnaz, xnazt
+    "az_dummy": ("nfet_01v8_lvt", 0.5, 0.15, 1),    # xnazd
 }
 LOAD_UNITS = 40                                     # xload1..40
 LOAD_UNIT_SIZE = 6.92
 LOAD_COLUMNS = 4
+CAZ_UNITS = 10                                      # xcaz1..10, one column left of the load
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
@@ -175,10 +180,48 @@ REGIONS = [
     },
 ]
 
+
+def aux(gate, drain):
+    return ("aux", "aux_common", gate, drain)
+
+
+R = aux("vcm", "mirror_left")
+S = aux("azs", "mirror_right")
+AUX_DUMMY = ("aux", "vss", None, None)
+
+# the auxiliary pair and the az switches, above the load and Caz
+AUX_REGION = {
+    "name": "aux",
+    "ring": ("p", "vss"),
+    "rows": [
+        {
+            # fingers of 1 um hold no more than two tracks, so this row packs its tracks
+            # closer and sets each device on the middle of its own
+            "pitch": 0.5,
+            "centred": True,
+            "tracks": ["az_in", "azs", "vcm"],
+            "gates": ["az_n", "az_p", "az_tie"],
+            "devices": [
+                ("az", "azs", "az_n", "az_in"),
+                ("az_dummy", "azs", "az_p", "azs"),
+                ("az", "vcm", "az_tie", "azs"),
+            ],
+        },
+        {
+            "tracks": ["mirror_left", "aux_common", "mirror_right", "vss"],
+            "gates": ["vcm", "azs", "vbn"],
+            "devices": [AUX_DUMMY, R, S, S, R, AUX_DUMMY, ("aux_tail", "vss", "vbn", "aux_common")],
+        },
+    ],
+}
+
 # channel order, from the rings outward to the load
 TRUNKS = ["common", "fold_left", "fold_right", "sink_drain", "diode", "mirror_left", "mirror_right",
           "vbp", "vbpc", "vbnc", "vbn", "iref", "inp", "inn", "vss", "out"]
-PORTS = ["vdd", "vss", "iref", "inp", "inn", "out"]
+
+# trunks over Caz, from azs on the Caz strap toward the aux region
+AUX_TRUNKS = ["azs", "vcm", "az_in", "az_n", "az_p", "az_tie"]
+PORTS = ["vdd", "vss", "iref", "inp", "inn", "out"] + AUX_TRUNKS
 
 
 def snap(value):
@@ -269,7 +312,6 @@ class DeviceShape:
 class Layout:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.tracks = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -295,29 +337,35 @@ class Layout:
         lab = LABEL[layer]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=lab[0], texttype=lab[1]))
 
-    def track(self, net, y, x0, x1):
-        key = (net, snap(y))
-        if key in self.tracks:
-            x0 = min(x0, self.tracks[key][0])
-            x1 = max(x1, self.tracks[key][1])
-        self.tracks[key] = [snap(x0), snap(x1)]
+
+def add_track(tracks, net, y, x0, x1):
+    key = (net, snap(y))
+    if key in tracks:
+        x0 = min(x0, tracks[key][0])
+        x1 = max(x1, tracks[key][1])
+    tracks[key] = [snap(x0), snap(x1)]
 
 
-def place_row(layout, shapes, cells, row, x_start, y_bottom, flip):
+def place_row(layout, tracks, shapes, cells, row, x_start, y_bottom, flip):
     devices = row["devices"]
-    tracks = row["tracks"]
+    names = row["tracks"]
     gates = row["gates"]
+    pitch = row.get("pitch", TRACK_PITCH)
 
     # local frame: y = 0 on the middle of the over-device tracks
-    offsets = {}
-    for key, *_ in devices:
+    track_y = {net: (index - (len(names) - 1) / 2) * pitch for index, net in enumerate(names)}
+    offsets = []
+    for key, source, gate, drain in devices:
         shape = shapes[key]
-        offsets[key] = -(shape.via_low + shape.via_high) / 2
-    track_y = {net: (index - (len(tracks) - 1) / 2) * TRACK_PITCH for index, net in enumerate(tracks)}
-    pad_top = max(shapes[key].pad_high + offsets[key] for key, *_ in devices)
+        centre = 0.0
+        used = [track_y[net] for net in (source, drain) if net in track_y]
+        if row.get("centred") and used:
+            centre = (min(used) + max(used)) / 2
+        offsets.append(centre - (shape.via_low + shape.via_high) / 2)
+    pad_top = max(shapes[key].pad_high + dy for (key, *_), dy in zip(devices, offsets))
     gate_y = {net: pad_top + 0.55 + index * TRACK_PITCH for index, net in enumerate(gates)}
     plate_top = (max(gate_y.values()) if gate_y else pad_top) + 0.3
-    local_bottom = min(shapes[key].bounds.y0 + offsets[key] for key, *_ in devices)
+    local_bottom = min(shapes[key].bounds.y0 + dy for (key, *_), dy in zip(devices, offsets))
     local_top = plate_top
 
     def to_y(y):
@@ -327,9 +375,8 @@ def place_row(layout, shapes, cells, row, x_start, y_bottom, flip):
         layout.rect(layer, x0, to_y(y0), x1, to_y(y1))
 
     x = x_start
-    for key, source, gate, drain in devices:
+    for (key, source, gate, drain), dy in zip(devices, offsets):
         shape = shapes[key]
-        dy = offsets[key]
         origin_x = x - shape.bounds.x0
         origin_y = to_y(dy)
         layout.cell.add(gdstk.Reference(cells[key], (snap(origin_x), snap(origin_y)), x_reflection=flip))
@@ -345,7 +392,7 @@ def place_row(layout, shapes, cells, row, x_start, y_bottom, flip):
                 raise SystemExit(f"{key}: track {net} lies outside the device")
             sx = origin_x + stripe.cx
             layout.via1(sx, to_y(ty))
-            layout.track(net, to_y(ty), sx, sx)
+            add_track(tracks, net, to_y(ty), sx, sx)
 
         pads_x0 = origin_x + shape.pads[0].x0
         pads_x1 = origin_x + shape.pads[-1].x1
@@ -361,11 +408,26 @@ def place_row(layout, shapes, cells, row, x_start, y_bottom, flip):
             rect(MET1, pads_x0, shape.pad_low + dy, pads_x1, shape.pad_high + dy)
             rect(MET1, gx - 0.3, shape.pad_low + dy, gx + 0.3, plate_top)
             layout.via1(gx, to_y(gate_y[gate]))
-            layout.track(gate, to_y(gate_y[gate]), gx, gx)
+            add_track(tracks, gate, to_y(gate_y[gate]), gx, gx)
         x += shape.bounds.width + DEVICE_GAP
 
     height = local_top - local_bottom
     return x - DEVICE_GAP, height
+
+
+def place_region(layout, tracks, shapes, cells, region, x, y):
+    ring_y0 = y
+    y += RING_WIDTH + RING_MARGIN
+    right = x
+    region["bars"] = []
+    for row in region["rows"]:
+        row_right, height = place_row(layout, tracks, shapes, cells, row, x, y, row.get("flip", False))
+        right = max(right, row_right)
+        y += height + ROW_GAP
+        region["bars"].append(y - ROW_GAP / 2)
+    region["bars"].pop()
+    y += RING_MARGIN - ROW_GAP + RING_WIDTH
+    return ring_y0, y, right
 
 
 def draw_tap(layout, kind, x0, y0, x1, y1):
@@ -392,16 +454,39 @@ def draw_ring(layout, kind, x0, y0, x1, y1):
         layout.rect(NWELL, x0 - 0.4, y0 - 0.4, x1 + 0.4, y1 + 0.4)
 
 
-def draw_load(layout, cells, x_right, y_bottom):
-    unit = cells["load"]
+def draw_region(layout, region, x0, y0, x1, y1):
+    kind = region["ring"][0]
+    draw_ring(layout, kind, x0, y0, x1, y1)
+    for bar_y in region["bars"]:
+        draw_tap(layout, kind, x0, bar_y - RING_WIDTH / 2, x1, bar_y + RING_WIDTH / 2)
+    region["ring_box"] = (x0, y0, x1, y1)
+
+
+# tracks of a ring's own net drop onto the side of the ring that they leave by
+def drop_onto_ring(layout, tracks, region, side):
+    net = region["ring"][1]
+    bx0, by0, bx1, by1 = region["ring_box"]
+    left_x = bx0 + RING_WIDTH / 2
+    right_x = bx1 - RING_WIDTH / 2
+    for (track_net, ty), span in tracks.items():
+        if track_net != net or not by0 + RING_WIDTH < ty < by1 - RING_WIDTH:
+            continue
+        if side == "left" and span[0] > left_x:
+            layout.via1(left_x, ty)
+            span[0] = left_x
+        if side == "right" and span[1] < right_x:
+            layout.via1(right_x, ty)
+            span[1] = right_x
+
+
+def draw_load(layout, unit, x_right, y_bottom, units, columns):
     (ux0, uy0), (ux1, uy1) = unit.bounding_box()
     metal4 = sorted((polygon_box(p) for p in unit.polygons if (p.layer, p.datatype) == MET4),
                     key=lambda b: b.width)
     bottom_strip, top_plate = metal4[0], metal4[-1]
     pitch_x = (ux1 - ux0) + LOAD_GAP
     pitch_y = (uy1 - uy0) + LOAD_GAP
-    columns = LOAD_COLUMNS
-    rows = -(-LOAD_UNITS // columns)
+    rows = -(-units // columns)
     x_left = x_right - columns * pitch_x + LOAD_GAP
     bus = 1.0
     bottom_bus_y = y_bottom
@@ -409,9 +494,10 @@ def draw_load(layout, cells, x_right, y_bottom):
     top_bus_y = first_y + (rows - 1) * pitch_y + uy1 + 1.0
 
     placed = 0
+    straps = []
     for column in range(columns):
         cx = x_left - ux0 + column * pitch_x
-        count = min(rows, LOAD_UNITS - placed)
+        count = min(rows, units - placed)
         if count <= 0:
             break
         for row in range(count):
@@ -421,67 +507,77 @@ def draw_load(layout, cells, x_right, y_bottom):
         layout.rect(MET4, cx + top_plate.cx - 1.0, first_y + top_plate.y0,
                     cx + top_plate.cx + 1.0, top_bus_y + bus)
         layout.rect(MET4, cx + bottom_strip.x0, bottom_bus_y, cx + bottom_strip.x1, last_y + bottom_strip.y1)
-    return x_left, bottom_bus_y, top_bus_y, bus
+        straps.append(cx + top_plate.cx)
+    return x_left, bottom_bus_y, top_bus_y, bus, straps
+
+
+def draw_trunk(layout, net, x, ends):
+    layout.rect(MET3, x - TRUNK_WIDTH / 2, min(ends) - 0.4, x + TRUNK_WIDTH / 2, max(ends) + 0.4)
+    if net in PORTS and net != "vss":
+        layout.label(MET3, net, x, max(ends) + 0.2)
 
 
 def build():
     cells = generate_devices()
     shapes = {key: DeviceShape(cells[key]) for key in DEVICES}
     layout = Layout("korrmac_core")
+    tracks = {}
 
     rings = []
     content_x = 0.0
     y = 0.0
     for region in REGIONS:
-        ring_y0 = y
-        y += RING_WIDTH + RING_MARGIN
-        right = content_x
-        region["bars"] = []
-        for row in region["rows"]:
-            row_right, height = place_row(layout, shapes, cells, row, content_x, y, row.get("flip", False))
-            right = max(right, row_right)
-            y += height + ROW_GAP
-            region["bars"].append(y - ROW_GAP / 2)
-        region["bars"].pop()
-        y += RING_MARGIN - ROW_GAP + RING_WIDTH
+        ring_y0, y, right = place_region(layout, tracks, shapes, cells, region, content_x, y)
         rings.append((region, ring_y0, y, right))
         y += REGION_GAP
 
     ring_x0 = content_x - RING_MARGIN - RING_WIDTH
     for region, ring_y0, ring_y1, right in rings:
         ring_x1 = right + RING_MARGIN + RING_WIDTH
+        draw_region(layout, region, ring_x0, ring_y0, ring_x1, ring_y1)
         kind, net = region["ring"]
-        draw_ring(layout, kind, ring_x0, ring_y0, ring_x1, ring_y1)
-        for bar_y in region["bars"]:
-            draw_tap(layout, kind, ring_x0, bar_y - RING_WIDTH / 2, ring_x1, bar_y + RING_WIDTH / 2)
-        region["ring_box"] = (ring_x0, ring_y0, ring_x1, ring_y1)
         if net in PORTS:
             layout.label(MET1, net, (ring_x0 + ring_x1) / 2, ring_y1 - RING_WIDTH / 2)
-
-    # tracks of a ring's own net drop onto the ring where they cross it
     for region in REGIONS:
-        kind, net = region["ring"]
-        bx0, by0, bx1, by1 = region["ring_box"]
-        ring_x = bx0 + RING_WIDTH / 2
-        for (track_net, ty), span in layout.tracks.items():
-            if track_net == net and by0 + RING_WIDTH < ty < by1 - RING_WIDTH and span[0] > ring_x:
-                layout.via1(ring_x, ty)
-                span[0] = ring_x
+        drop_onto_ring(layout, tracks, region, "left")
 
     channel_right = ring_x0 - 0.4 - 1.5
     trunk_x = {net: channel_right - (index + 0.5) * TRUNK_PITCH for index, net in enumerate(TRUNKS)}
 
+    # load, with Caz as one more column on its left
     load_right = channel_right - len(TRUNKS) * TRUNK_PITCH - 2.0
-    load_left, bottom_bus_y, top_bus_y, bus = draw_load(layout, cells, load_right, 0.0)
+    unit = cells["load"]
+    load_left, bottom_bus_y, top_bus_y, bus, _ = draw_load(layout, unit, load_right, 0.0,
+                                                          LOAD_UNITS, LOAD_COLUMNS)
+    caz_left, _, _, _, (caz_strap,) = draw_load(layout, unit, load_left - LOAD_GAP, 0.0, CAZ_UNITS, 1)
     layout.rect(MET4, load_left, top_bus_y, trunk_x["out"] + 0.5, top_bus_y + bus)
-    layout.rect(MET4, load_left, bottom_bus_y, trunk_x["vss"] + 0.5, bottom_bus_y + bus)
+    layout.rect(MET4, caz_left, bottom_bus_y, trunk_x["vss"] + 0.5, bottom_bus_y + bus)
     layout.via3(trunk_x["out"], top_bus_y + bus / 2)
     layout.via3(trunk_x["vss"], bottom_bus_y + bus / 2)
     trunk_ends = {net: [] for net in TRUNKS}
     trunk_ends["out"].append(top_bus_y + bus / 2)
     trunk_ends["vss"].append(bottom_bus_y + bus / 2)
 
-    for (net, ty), (tx0, tx1) in layout.tracks.items():
+    # the azs trunk lands on the Caz strap above the out bus; any other met3 must keep
+    # 1.2 um from the bottom plates
+    landing_y = top_bus_y + bus + 0.5
+    layout.rect(MET4, caz_strap - 1.0, top_bus_y + bus, caz_strap + 1.0, landing_y + 0.5)
+    layout.via3(caz_strap, landing_y)
+    aux_trunk_x = {net: caz_strap + index * TRUNK_PITCH for index, net in enumerate(AUX_TRUNKS)}
+    aux_ends = {net: [] for net in AUX_TRUNKS}
+    aux_ends["azs"].append(landing_y)
+
+    # aux region over the load, left of the channel
+    aux_tracks = {}
+    aux_x0 = aux_trunk_x[AUX_TRUNKS[-1]] + TRUNK_WIDTH / 2 + 1.5
+    aux_content_x = aux_x0 + RING_WIDTH + RING_MARGIN
+    aux_y0, aux_y1, aux_right = place_region(layout, aux_tracks, shapes, cells, AUX_REGION,
+                                             aux_content_x, top_bus_y + bus + 1.0)
+    aux_x1 = aux_right + RING_MARGIN + RING_WIDTH
+    draw_region(layout, AUX_REGION, aux_x0, aux_y0, aux_x1, aux_y1)
+    drop_onto_ring(layout, aux_tracks, AUX_REGION, "right")
+
+    for (net, ty), (tx0, tx1) in tracks.items():
         if net in trunk_x:
             tx = trunk_x[net]
             layout.via2(tx, ty)
@@ -489,13 +585,33 @@ def build():
             tx0 = tx
         layout.rect(MET2, tx0 - 0.25, ty - TRACK_WIDTH / 2, tx1 + 0.25, ty + TRACK_WIDTH / 2)
 
+    # aux nets of the channel rise to met4 beside the region and cross over the channel's met2
+    stack_x = aux_x1 + 1.0
+    if stack_x + 1.0 > trunk_x["out"] - TRUNK_WIDTH / 2:
+        raise SystemExit("the aux region runs into the channel")
+    for (net, ty), (tx0, tx1) in aux_tracks.items():
+        if net in aux_trunk_x:
+            tx = aux_trunk_x[net]
+            layout.via2(tx, ty)
+            aux_ends[net].append(ty)
+            tx0 = tx
+        elif net in trunk_x:
+            tx = trunk_x[net]
+            layout.via2(stack_x, ty)
+            layout.rect(MET3, stack_x - 0.2, ty - 0.18, stack_x + 0.65, ty + 0.18)
+            layout.via3(stack_x + 0.45, ty)
+            layout.rect(MET4, stack_x + 0.25, ty - 0.18, tx + 0.2, ty + 0.18)
+            layout.via3(tx, ty)
+            trunk_ends[net].append(ty)
+            tx1 = stack_x
+        layout.rect(MET2, tx0 - 0.25, ty - TRACK_WIDTH / 2, tx1 + 0.25, ty + TRACK_WIDTH / 2)
+
     for net, ends in trunk_ends.items():
         if len(ends) < 2 and net not in PORTS:
             raise SystemExit(f"trunk {net} joins nothing")
-        tx = trunk_x[net]
-        layout.rect(MET3, tx - TRUNK_WIDTH / 2, min(ends) - 0.4, tx + TRUNK_WIDTH / 2, max(ends) + 0.4)
-        if net in PORTS and net != "vss":
-            layout.label(MET3, net, tx, max(ends) + 0.2)
+        draw_trunk(layout, net, trunk_x[net], ends)
+    for net, ends in aux_ends.items():
+        draw_trunk(layout, net, aux_trunk_x[net], ends)
 
     library = gdstk.Library("korrmac", unit=1e-6, precision=1e-9)
     library.add(layout.cell, *layout.cell.dependencies(True))

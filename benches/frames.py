@@ -124,7 +124,8 @@ def restart_times_ns(count, az=False):
 
 
 def stop_ns(count, az=False):
-    return frame_start_ns(count, az) + 600.0
+    """Past the restart after the last frame, which follows slot R in the auto-zero mode."""
+    return slot_start_ns(count, 0, az) + 600.0
 
 
 def frame_set(name):

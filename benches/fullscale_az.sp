@@ -8,8 +8,20 @@ vdd vdd 0 {vdd}
 
 .control
 set num_threads=1
-save vint wake
-tran 0.5n 10.6u 0 5n
+save vint wake vdd#branch
+* The step limit of 5 ns instead of the default 0.5 ns keeps the frame errors within about
+* 0.005 mV of a run at reltol = 1e-5 and takes less than half the time.
+tran 0.5n 11.6u 0 5n
+
+* mean supply current over the nine slots of the frame
+let idd = 1e30
+meas tran idd avg i(vdd) from=1u to=10u
+if idd > 1e29
+  echo "error: supply current measure failed"
+  quit 1
+end
+let idd_ua = -idd * 1e6
+echo "idd_ua = $&idd_ua"
 wrdata frame_wave.txt v(vint) v(wake)
 .endc
 .end

@@ -243,3 +243,28 @@ The cell with its core drawn was run from a clean clone, its netlists, benches, 
      - minor
      - The default goal is the cheap build of the logic and the layout.
      - ``make -n`` on a clean clone
+
+Review of the auto-zero plan
+----------------------------
+
+The plan of the auto-zero mode was worked through by hand and with single-device runs. The auxiliary pair has headroom at every corner, its noise adds about 1.4 % and its loop has about 85 deg of margin. Two findings changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - A1
+     - With the park open, the az switch shares the last frame's vint (up to ±0.4 V) with Caz, so the loop starts about 0.32 V off, and 390 ns leave 1.2 to 3.5 mV at the main input, a residual that follows the last decision.
+     - major
+     - A reset slot R ahead of every frame in the mode, with the park in its p1 and the loop in its p2, so the loop always starts from vint at vcm and leaves a fixed share of the offset.
+     - Row ``az_settle`` at ss_125C_1v62 and ff_125C_1v98, on the second frame of the reference pattern
+   * - A2
+     - The reference pattern has no mismatch, so the mode removes at most 0.17 mV there, while a residual mean of ±0.2 mV adds up to 0.6 mV, and a target on the mode's own error could not be met at ff_125C_1v98.
+     - minor
+     - The mode is held within 0.3 mV of the az-low error at each corner, and its residual mean within ±0.1 mV.
+     - Rows ``az_accumulation_error`` and ``az_offset_mean`` at every corner

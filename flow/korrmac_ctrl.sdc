@@ -20,6 +20,11 @@ set_input_delay -clock p1 -min 900 [get_ports decision]
 set_input_delay -clock p1 -max -20 [get_ports rst_n]
 set_input_delay -clock p1 -min 400 [get_ports rst_n]
 
+# auto-zero mode pin
+# az is static. It changes only while rst_n is low, long before the first
+# phase edge that reads it, so no path from it is timed.
+set_false_path -from [get_ports az]
+
 # The release may meet the fall of p2. The registers on p2 load the value
 # that they hold in reset, so recovery and removal are not checked there.
 set_false_path -from [get_ports rst_n] -to [get_pins -of_objects [get_cells {reset_window* strobed* ground_set*}] -filter "direction == input"]
@@ -29,7 +34,7 @@ set_false_path -from [get_ports rst_n] -to [get_pins -of_objects [get_cells {res
 # which keeps the 10 ns order of p1e and p1 at the plates. The code must be
 # through before p1 rises. Their skew against each other is left to the
 # drivers' break-before-make.
-set gates [get_ports {top_gnd top_sum vin_sel[*] vcm_sel[*] cfs_join cfo_join cf_tie strobe}]
+set gates [get_ports {top_gnd top_sum vin_sel[*] vcm_sel[*] cfs_join cfo_join cf_tie park az_join strobe}]
 set_max_delay 5 -from [get_clocks {p1 p1e p2 p2e}] -to $gates
 set_max_delay 5 -from [get_ports {p1 p1e p2 p2e}] -to $gates
 set_max_delay 0 -from [get_ports {sgn mag[*]}] -to $gates

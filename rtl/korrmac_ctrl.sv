@@ -35,6 +35,8 @@ module korrmac_ctrl (
     logic       az_release;
     logic       az_settled;
     logic       tie;
+    logic       plates_held;
+    logic       plates_parked;
 
     // tap counter
     // It resets to 7 so that the first rise of p1 after rst_n opens slot 0,
@@ -136,16 +138,27 @@ module korrmac_ctrl (
     assign top_sum = p2e && !ground_hold && rst_n && !reset_slot;
 
     // input plates, phases swapped for a negative code
+    // In the mode the plates of slot R are parked on vcm from the rise of p1
+    // to the fall of p2, and take the code again in the gap before slot 0.
+    // Both terms come from the reset window, which moves at the fall of p2,
+    // because the counter moves on the p1 edge itself and would let vin
+    // pulse at the rise of p1 in slot R and make with the break of vcm in
+    // slot 0.
+    assign plates_held   = az && reset_window;
+    assign plates_parked = plates_held && (p1 || reset_slot);
+
     always_comb
         for (int b = 0; b < 3; b++) begin
-            vin_sel[b] = rst_n && !reset_slot && mag[b] && (sgn ? p2 : p1);
-            vcm_sel[b] = !rst_n || reset_slot || !mag[b] || (sgn ? p1 : p2);
+            vin_sel[b] = rst_n && !plates_held && mag[b] && (sgn ? p2 : p1);
+            vcm_sel[b] = !rst_n || plates_parked || !mag[b] || (sgn ? p1 : p2);
         end
 
     // feedback capacitor reset
     // The ties are held from rst_n through p1 of the first slot 0, or through
-    // the whole of the first slot R in the auto-zero mode.
-    assign tie      = az ? reset_slot : p1;
+    // the whole of the first slot R in the auto-zero mode. p1 stays in the
+    // mode's term to cover the first rise of p1, where running and the
+    // counter change together.
+    assign tie      = p1 || (az && reset_slot);
     assign cf_tie   = reset_window && (tie || !running);
     assign cfo_join = !cf_tie;
     assign cfs_join = az ? !(reset_window && az_release && p2)

@@ -13,7 +13,7 @@ module korrmac_ctrl_tb;
     localparam int P2_TAIL  = 5;
     localparam int END_GAP  = 6;
 
-    localparam logic [12:0] RESET_STATE = 13'b1_0_000_111_1_0_1_0_0;
+    localparam int OUTPUTS = 15;
     localparam int RELEASES = 7;
 
     function automatic realtime part_start(int part);
@@ -49,17 +49,19 @@ module korrmac_ctrl_tb;
     // output vector, in the order of the cosim wrapper
     function automatic string output_name(int bit_index);
         case (bit_index)
-            12: return "top_gnd";
-            11: return "top_sum";
-            10: return "vin_sel[2]";
-            9:  return "vin_sel[1]";
-            8:  return "vin_sel[0]";
-            7:  return "vcm_sel[2]";
-            6:  return "vcm_sel[1]";
-            5:  return "vcm_sel[0]";
-            4:  return "cfs_join";
-            3:  return "cfo_join";
-            2:  return "cf_tie";
+            14: return "top_gnd";
+            13: return "top_sum";
+            12: return "vin_sel[2]";
+            11: return "vin_sel[1]";
+            10: return "vin_sel[0]";
+            9:  return "vcm_sel[2]";
+            8:  return "vcm_sel[1]";
+            7:  return "vcm_sel[0]";
+            6:  return "cfs_join";
+            5:  return "cfo_join";
+            4:  return "cf_tie";
+            3:  return "park";
+            2:  return "az_join";
             1:  return "strobe";
             default: return "wake";
         endcase
@@ -67,11 +69,12 @@ module korrmac_ctrl_tb;
 
     logic       p1 = 0, p1e = 0, p2 = 0, p2e = 0;
     logic       rst_n;
+    logic       az = 0;
     logic       sgn = 0;
     logic [2:0] mag = 3'd0;
     logic       decision = 0;
 
-    logic       top_gnd, top_sum, cfs_join, cfo_join, cf_tie, strobe, wake;
+    logic       top_gnd, top_sum, cfs_join, cfo_join, cf_tie, park, az_join, strobe, wake;
     logic [2:0] vin_sel, vcm_sel;
 
     korrmac_ctrl dut (
@@ -80,6 +83,7 @@ module korrmac_ctrl_tb;
         .p2       (p2),
         .p2e      (p2e),
         .rst_n    (rst_n),
+        .az       (az),
         .sgn      (sgn),
         .mag      (mag),
         .decision (decision),
@@ -90,25 +94,31 @@ module korrmac_ctrl_tb;
         .cfs_join (cfs_join),
         .cfo_join (cfo_join),
         .cf_tie   (cf_tie),
+        .park     (park),
+        .az_join  (az_join),
         .strobe   (strobe),
         .wake     (wake)
     );
 
     // model state
-    // index counts slots from the first slot 0 after rst_n rises. It is -1 from
-    // a release after the p1 rise of its slot until the next slot, and -2 while
-    // rst_n is low.
+    // index counts slots from the first slot after rst_n rises, which is slot 0,
+    // or slot R in the auto-zero mode. It is -1 from a release after the p1
+    // rise of its slot until the next slot, and -2 while rst_n is low.
     int   index = -2;
     logic wake_model = 1'b0;
 
     int   failures = 0;
     int   checks = 0;
-    bit   code_checked [2][16];
-    int   wake_updates [2];
+    bit   code_checked [2][2][16];
+    int   wake_updates [2][2];
+    int   slots_checked [2];
     bit   done = 0;
 
-    // release points, ns into a slot, every one while p1 is low, and the
-    // slot of the fourth frame and the time in it where rst_n falls again
+    function automatic int frame_slots();
+        return az ? 9 : 8;
+    endfunction
+
+    // release points, ns into a slot, every one while p1 is low
     function automatic realtime release_at(int release_index);
         case (release_index)
             0: return 5.0;
@@ -121,28 +131,61 @@ module korrmac_ctrl_tb;
         endcase
     endfunction
 
-    function automatic int assert_slot(int release_index);
+    // where rst_n falls again in the fourth frame: the slot, counted from the
+    // start of the frame (slot R in the mode), and the time in it
+    function automatic int assert_slot(bit mode, int release_index);
+        if (!mode)
+            case (release_index)
+                0: return 3;
+                1: return 0;
+                2: return 7;
+                3: return 0;
+                4: return 5;
+                5: return 2;
+                default: return 6;
+            endcase
         case (release_index)
-            0: return 3;
+            0: return 0;
             1: return 0;
-            2: return 7;
-            3: return 0;
-            4: return 5;
-            5: return 2;
-            default: return 6;
+            2: return 0;
+            3: return 1;
+            4: return 0;
+            5: return 8;
+            default: return 0;
         endcase
     endfunction
 
-    function automatic realtime assert_at(int release_index);
+    function automatic realtime assert_at(bit mode, int release_index);
+        if (!mode)
+            case (release_index)
+                0: return 300.0;
+                1: return 445.0;
+                2: return 960.0;
+                3: return 20.0;
+                4: return 720.0;
+                5: return 520.0;
+                default: return 947.0;
+            endcase
         case (release_index)
             0: return 300.0;
-            1: return 445.0;
-            2: return 960.0;
-            3: return 20.0;
-            4: return 720.0;
-            5: return 520.0;
-            default: return 947.0;
+            1: return 20.0;
+            2: return 700.0;
+            3: return 445.0;
+            4: return 945.0;
+            5: return 960.0;
+            default: return 470.0;
         endcase
+    endfunction
+
+    function automatic string slot_name(int slot_index);
+        int position;
+
+        if (slot_index < 0)
+            return slot_index == -1 ? "before the first slot" : "in reset";
+        position = slot_index % frame_slots();
+        if (az && position == 0)
+            return "slot R";
+        return $sformatf("slot %0d", az ? position - 1 : position);
     endfunction
 
     function automatic realtime slot_offset();
@@ -160,60 +203,84 @@ module korrmac_ctrl_tb;
         return $sformatf("%0.0f-%0.0f ns", part_start(part), part_end(part));
     endfunction
 
-    function automatic logic [12:0] expected(int part);
+    function automatic logic [OUTPUTS-1:0] expected(int part);
         logic [5:0] row;
         logic [1:0] plate, top;
         logic [2:0] vin, vcm;
-        logic       tie, sum_join, strobe_model;
-        int         slot;
+        logic       waiting, in_p1, in_slot_r, first_slot, tie, sum_join, park_model, az_model, strobe_model;
+        int         tap;
 
         if (!rst_n)
-            return RESET_STATE;
+            return {2'b10, 3'b000, 3'b111, 1'b1, 1'b0, 1'b1, !az, az, 1'b0, 1'b0};
 
+        // before the first rise of p1 after the release
+        waiting = index == -1 || (index == 0 && part == LEAD_GAP);
+
+        // tap of the slot, -1 in slot R and before the first slot
+        if (waiting)
+            tap = -1;
+        else
+            tap = az ? index % 9 - 1 : index % 8;
+
+        in_slot_r = az && !waiting && index % 9 == 0;
+        in_p1 = part == P1E_HIGH || part == P1_TAIL;
+        first_slot = !waiting && index % frame_slots() == 0;
+
+        // top plates held on vss from the release to the first p1e, and through slot R
         row = slot_row(part);
+        top = index == -1 || in_slot_r ? 2'b10 : row[5:4];
+
+        // input plates by code, on vcm from p1 to p2 of slot R
+        // In the mode the vin gates stay off from the release until slot 0.
         for (int b = 0; b < 3; b++) begin
             plate = !mag[b] ? 2'b01 : sgn ? row[1:0] : row[3:2];
+            if (in_slot_r && part != LEAD_GAP && part != END_GAP)
+                plate = 2'b01;
+            if (az && (waiting || in_slot_r))
+                plate[1] = 1'b0;
             vin[b] = plate[1];
             vcm[b] = plate[0];
         end
 
-        // top plates held on vss from the release to the first p1e
-        top = index == -1 ? 2'b10 : row[5:4];
+        if (az) begin
+            tie = waiting || (in_slot_r && part != LEAD_GAP && part != END_GAP);
+            sum_join = !(in_slot_r && part == P2_TAIL);
+            park_model = in_slot_r && (in_p1 || part == MID_GAP);
+            az_model = waiting || (in_slot_r && part == P2E_HIGH);
+        end else begin
+            tie = waiting || (tap == 0 && in_p1);
+            sum_join = !(tap == 0 && part == P1_TAIL);
+            park_model = tie;
+            az_model = 1'b0;
+        end
 
-        slot = index < 0 ? -1 : index % 8;
+        strobe_model = (tap == 7 && part == END_GAP) ||
+                       (first_slot && index >= frame_slots() && part == LEAD_GAP);
 
-        // held from the release through p1 of the first slot 0
-        if (index == -1 || (index == 0 && part == LEAD_GAP))
-            tie = 1'b1;
-        else
-            tie = slot == 0 && (part == P1E_HIGH || part == P1_TAIL);
-
-        sum_join = !(slot == 0 && part == P1_TAIL);
-
-        strobe_model = (slot == 7 && part == END_GAP) ||
-                       (slot == 0 && index >= 8 && part == LEAD_GAP);
-
-        return {top, vin, vcm, sum_join, !tie, tie, strobe_model, wake_model};
+        return {top, vin, vcm, sum_join, !tie, tie, park_model, az_model, strobe_model, wake_model};
     endfunction
 
     task automatic check();
-        logic [12:0] want, got;
-        int          part;
+        logic [OUTPUTS-1:0] want, got;
+        int                 part;
+        int                 tap;
 
         part = part_of(slot_offset());
         want = expected(part);
-        got = {top_gnd, top_sum, vin_sel, vcm_sel, cfs_join, cfo_join, cf_tie, strobe, wake};
+        got = {top_gnd, top_sum, vin_sel, vcm_sel, cfs_join, cfo_join, cf_tie, park, az_join, strobe, wake};
 
-        if (rst_n && (part == P1E_HIGH || part == P2E_HIGH))
-            code_checked[part == P2E_HIGH][{sgn, mag}] = 1;
+        // codes reached on each phase of a tap slot
+        tap = index < 0 ? -1 : az ? index % 9 - 1 : index % 8;
+        if (rst_n && tap >= 0 && (part == P1E_HIGH || part == P2E_HIGH))
+            code_checked[az][part == P2E_HIGH][{sgn, mag}] = 1;
 
-        for (int bit_index = 0; bit_index < 13; bit_index++) begin
+        for (int bit_index = 0; bit_index < OUTPUTS; bit_index++) begin
             checks++;
             if (got[bit_index] !== want[bit_index]) begin
                 failures++;
                 if (failures <= 12)
-                    $display("mismatch at %0.1f ns (%s, slot %0d after release, code %s%0d): %s expected %b, got %b",
-                             $realtime, part_name(part), index, sgn ? "-" : "+", mag,
+                    $display("mismatch at %0.1f ns (az %b, %s, %s, code %s%0d): %s expected %b, got %b",
+                             $realtime, az, slot_name(index), part_name(part), sgn ? "-" : "+", mag,
                              output_name(bit_index), want[bit_index], got[bit_index]);
             end
         end
@@ -227,14 +294,16 @@ module korrmac_ctrl_tb;
     // phases and slot count
     initial
         forever begin
-            if (rst_n)
+            if (rst_n) begin
                 index++;
+                slots_checked[az]++;
+            end
             #50;
             p1 = 1;
             p1e = 1;
-            if (rst_n && index >= 8 && index % 8 == 0) begin
+            if (rst_n && index >= frame_slots() && index % frame_slots() == 0) begin
                 wake_model = decision;
-                wake_updates[decision]++;
+                wake_updates[az][decision]++;
             end
             #390 p1e = 0;
             #10  p1 = 0;
@@ -306,18 +375,27 @@ module korrmac_ctrl_tb;
         end
     end
 
-    // releases and mid-frame resets
+    // releases and mid-frame resets, each release point in both modes
+    // az moves only while rst_n is low, in the slot before the release.
     initial begin : resetting
         int slot;
         int first_slot;
         int failures_before;
+        int release_index;
+        bit mode;
+        string slot_text;
 
         // a falling edge, which the asynchronous reset needs at time 0
         rst_n = 0;
 
         slot = 2;
-        for (int release_index = 0; release_index < RELEASES; release_index++) begin
+        for (int run = 0; run < 2 * RELEASES; run++) begin
+            release_index = run / 2;
+            mode = run % 2;
             failures_before = failures;
+
+            wait_until(slot * SLOT - 1000.0 + 300.0);
+            az = mode;
 
             wait_until(slot * SLOT + release_at(release_index));
             index = release_at(release_index) < 50.0 ? 0 : -1;
@@ -325,16 +403,20 @@ module korrmac_ctrl_tb;
             first_slot = release_at(release_index) < 50.0 ? slot : slot + 1;
 
             // three whole frames, then rst_n falls inside the fourth
-            slot = first_slot + 24 + assert_slot(release_index);
-            wait_until(slot * SLOT + assert_at(release_index));
+            slot = first_slot + 3 * frame_slots() + assert_slot(mode, release_index);
+            wait_until(slot * SLOT + assert_at(mode, release_index));
             rst_n = 0;
             index = -2;
             wake_model = 1'b0;
             #0.5 check();
 
-            $display("release at %0.0f ns into a slot, slot 0 at %0.0f ns, reset again in slot %0d at %0.0f ns: %0d mismatches",
-                     release_at(release_index), first_slot * SLOT, assert_slot(release_index),
-                     assert_at(release_index), failures - failures_before);
+            if (mode && assert_slot(mode, release_index) == 0)
+                slot_text = "slot R";
+            else
+                slot_text = $sformatf("slot %0d", assert_slot(mode, release_index) - mode);
+            $display("az %b: release at %0.0f ns into a slot, first slot at %0.0f ns, reset again in %s at %0.0f ns: %0d mismatches",
+                     mode, release_at(release_index), first_slot * SLOT, slot_text,
+                     assert_at(mode, release_index), failures - failures_before);
 
             slot += 2;
         end
@@ -347,20 +429,25 @@ module korrmac_ctrl_tb;
     initial begin
         wait (done);
 
-        for (int phase = 0; phase < 2; phase++)
-            for (int code = 0; code < 16; code++)
-                if (!code_checked[phase][code]) begin
-                    failures++;
-                    $display("bench: code %s%0d never checked on p%0d", code[3] ? "-" : "+", code[2:0], phase + 1);
-                end
+        for (int mode = 0; mode < 2; mode++) begin
+            for (int phase = 0; phase < 2; phase++)
+                for (int code = 0; code < 16; code++)
+                    if (!code_checked[mode][phase][code]) begin
+                        failures++;
+                        $display("bench: az %0d, code %s%0d never checked on p%0d", mode,
+                                 code[3] ? "-" : "+", code[2:0], phase + 1);
+                    end
 
-        if (wake_updates[0] == 0 || wake_updates[1] == 0) begin
-            failures++;
-            $display("bench: wake never took one of the two decisions");
+            if (wake_updates[mode][0] == 0 || wake_updates[mode][1] == 0) begin
+                failures++;
+                $display("bench: az %0d, wake never took one of the two decisions", mode);
+            end
+
+            $display("az %0d: %0d slots run, wake took 0 at %0d frame starts and 1 at %0d", mode,
+                     slots_checked[mode], wake_updates[mode][0], wake_updates[mode][1]);
         end
 
-        $display("%0d output checks, wake took 0 at %0d frame starts and 1 at %0d", checks,
-                 wake_updates[0], wake_updates[1]);
+        $display("%0d output checks", checks);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -126,15 +126,16 @@ korrmac_core (the OTA, its bias and the 4.0 pF load) is drawn by layout/korrmac_
 | vth | in | vcm to vcm + 0.4 V | wake threshold |
 | p1, p1e, p2, p2e | in | 0 / vdd | non-overlapping phases, p1 and p1e rise at 50 ns, p1e falls at 440 ns and p1 at 450 ns, p2 and p2e rise at 500 ns, p2e falls at 940 ns and p2 at 950 ns |
 | rst_n | in | 0 / vdd | logic reset, active low |
+| az | in | 0 / vdd | auto-zero mode, high to store the OTA's offset in a reset slot ahead of every frame, changed only while rst_n is low |
 | sgn, mag[2:0] | in | 0 / vdd | code of the current sample, stable from 20 ns before p1 rises until p2 falls |
-| wake | out | 0 / vdd | decision of the last frame, registered at the rise of p1 in slot 0 |
+| wake | out | 0 / vdd | decision of the last frame, registered at the rise of p1 in slot 0, or in slot R with az high |
 | vint | out | vcm ± 0.4 V | integrator output, for test, at most 50 fF of load |
 
-Slot 0 of a frame is the slot of the first rise of p1 after rst_n rises. rst_n must rise while p1 is low, at least 20 ns before that edge. While rst_n is low the summing node and Cf are tied, vint is parked on vcm and wake is low. The first frame after rst_n is decided at the start of the second, and wake stays low until then.
+The first rise of p1 after rst_n rises opens slot 0 of a frame, or slot R with az high. rst_n must rise while p1 is low, at least 20 ns before that edge. While rst_n is low the summing node and Cf are tied and wake is low. vint is parked on vcm with az low, and with az high it is joined to the storage node instead, so that the auto-zero loop settles before the first frame. The first frame after rst_n is decided at the start of the second, and wake stays low until then.
 
 ## Timing
 
-korrmac_ctrl (rtl/korrmac_ctrl.sv) derives every switch control from the four phases, the code and its tap counter. Its testbench, tests/logic/korrmac_ctrl_tb.sv (`make logic`, row logic_bench), checks it against the tables below. A slot is 1000 ns long and the phases divide it into seven parts. top_sum follows p2e. top_gnd is high from the fall of p2 to the fall of p1e in the next slot, so the top plates of the weight array are held on vss while the code changes between slots. They move from the summing node to vss in the 10 ns between the falls of p2e and p2. An input plate whose magnitude bit is set takes vin on one phase and vcm on the other, and a negative code swaps the two phases. A plate whose bit is clear stays on vcm.
+korrmac_ctrl (rtl/korrmac_ctrl.sv) derives every switch control from the four phases, the code, the mode pin az and its tap counter. Its testbench, tests/logic/korrmac_ctrl_tb.sv (`make logic`, row logic_bench), checks it against the tables below in both modes. A slot is 1000 ns long and the phases divide it into seven parts. top_sum follows p2e. top_gnd is high from the fall of p2 to the fall of p1e in the next slot, so the top plates of the weight array are held on vss while the code changes between slots. They move from the summing node to vss in the 10 ns between the falls of p2e and p2. An input plate whose magnitude bit is set takes vin on one phase and vcm on the other, and a negative code swaps the two phases. A plate whose bit is clear stays on vcm.
 
 | time in slot (ns) | high phases | top_gnd | top_sum | vin_sel[b], sgn 0 | vcm_sel[b], sgn 0 | vin_sel[b], sgn 1 | vcm_sel[b], sgn 1 |
 |---|---|---|---|---|---|---|---|
@@ -148,7 +149,7 @@ korrmac_ctrl (rtl/korrmac_ctrl.sv) derives every switch control from the four ph
 
 The select columns hold for mag[b] = 1. With mag[b] = 0, vin_sel[b] is 0 and vcm_sel[b] is 1 throughout, for either sign, so a zero code with sgn set behaves as one with sgn clear.
 
-The reset window runs from the fall of p2 in slot 7 to the fall of p2 in slot 0. cf_tie ties cfs to vss and cfo to vcm and parks vint on vcm, and it is high during p1 of slot 0. cfo_join is its complement. cfs_join stays closed, so the summing node is held at vss through cfs and the tie until the fall of p1e, when cfs_join opens and releases it alone. The ties open at the fall of p1, and cfs_join and cfo_join close again. strobe fires the latch in the gap from the fall of p2 in slot 7 to the rise of p1 in slot 0, and wake takes the latch's decision at that rise of p1, so wake holds the decision of the previous frame for the whole of the next frame.
+The reset window runs from the fall of p2 in slot 7 to the fall of p2 in slot 0. cf_tie ties cfs to vss and cfo to vcm, and it is high during p1 of slot 0. cfo_join is its complement. With az low, park follows cf_tie and parks vint on vcm, and az_join stays low. cfs_join stays closed, so the summing node is held at vss through cfs and the tie until the fall of p1e, when cfs_join opens and releases it alone. The ties open at the fall of p1, and cfs_join and cfo_join close again. strobe fires the latch in the gap from the fall of p2 in slot 7 to the rise of p1 in slot 0, and wake takes the latch's decision at that rise of p1, so wake holds the decision of the previous frame for the whole of the next frame.
 
 | slot, time in slot (ns) | cf_tie | cfo_join | cfs_join | strobe |
 |---|---|---|---|---|
@@ -160,7 +161,36 @@ The reset window runs from the fall of p2 in slot 7 to the fall of p2 in slot 0.
 | slot 7, 950 to 1000 | 0 | 1 | 1 | 1 |
 | from the rise of rst_n to the first rise of p1 | 1 | 0 | 1 | 0 |
 
-While rst_n is low, top_gnd, vcm_sel, cf_tie and cfs_join are high and top_sum, vin_sel, cfo_join, strobe and wake are low, whatever the phases and the code. After rst_n rises, top_gnd stays high and top_sum low until the first rise of p1e. cf_tie stays high until the end of p1 of the first slot 0, and no strobe comes before that slot 0. The first slot 0 then runs as in the table, with cfs_join open from the fall of p1e to the fall of p1. wake stays low through the first frame and changes only at the rise of p1 in slot 0 from the second frame on.
+While rst_n is low with az low, top_gnd, vcm_sel, cf_tie, park and cfs_join are high and top_sum, vin_sel, cfo_join, az_join, strobe and wake are low, whatever the phases and the code. After rst_n rises, top_gnd stays high and top_sum low until the first rise of p1e. cf_tie stays high until the end of p1 of the first slot 0, and no strobe comes before that slot 0. The first slot 0 then runs as in the table, with cfs_join open from the fall of p1e to the fall of p1. wake stays low through the first frame and changes only at the rise of p1 in slot 0 from the second frame on.
+
+With az high a frame is nine slots long, a reset slot R and then slots 0 to 7, so it lasts 9 us. The counter steps from 7 to R and from R to 0, and the code of slot R is ignored. The reset of Cf moves into slot R, and slots 0 to 7 carry their taps as in the first table above, with no reset in slot 0. In slot R the top plates stay on vss, and the input plates are held on vcm from the rise of p1 to the fall of p2. In the gaps at either end of slot R the input plates follow the code as in any gap, because vcm must make after a vin gate of slot 7 has broken and break before a vin gate of slot 0 makes.
+
+| slot R, time in slot (ns) | high phases | top_gnd | top_sum | vin_sel[b] | vcm_sel[b] |
+|---|---|---|---|---|---|
+| 0 to 50 | none | 1 | 0 | 0 | 0 |
+| 50 to 440 | p1, p1e | 1 | 0 | 0 | 1 |
+| 440 to 450 | p1 | 1 | 0 | 0 | 1 |
+| 450 to 500 | none | 1 | 0 | 0 | 1 |
+| 500 to 940 | p2, p2e | 1 | 0 | 0 | 1 |
+| 940 to 950 | p2 | 1 | 0 | 0 | 1 |
+| 950 to 1000 | none | 1 | 0 | 0 | 0 |
+
+The select columns hold for mag[b] = 1 and either sign. With mag[b] = 0, vcm_sel[b] is 1 throughout.
+
+The reset window runs from the fall of p2 in slot 7 to the fall of p2 in slot R. cf_tie is high from the rise of p1 to the fall of p2 of slot R. park parks vint on vcm from the rise of p1 to the rise of p2, and az_join then closes the az switch from vint to the storage node during p2e, so that the auxiliary pair closes a unity-gain loop around the OTA. cfs_join opens from the fall of p2e to the fall of p2 and releases the summing node after the az switch has opened. The drivers make the park and the az switch only after their delay line, so each breaks before the other makes, and they hold cfs closed until the az switch has broken. strobe fires in the gap after p2 of slot 7, and wake takes the latch's decision at the rise of p1 in slot R.
+
+| slot, time in slot (ns) | cf_tie | cfo_join | cfs_join | park | az_join | strobe |
+|---|---|---|---|---|---|---|
+| slot R, 0 to 50 | 0 | 1 | 1 | 0 | 0 | 1 |
+| slot R, 50 to 500 | 1 | 0 | 1 | 1 | 0 | 0 |
+| slot R, 500 to 940 | 1 | 0 | 1 | 0 | 1 | 0 |
+| slot R, 940 to 950 | 1 | 0 | 0 | 0 | 0 | 0 |
+| slot R, 950 to 1000 | 0 | 1 | 1 | 0 | 0 | 0 |
+| slots 0 to 6, and slot 7 from 0 to 950 | 0 | 1 | 1 | 0 | 0 | 0 |
+| slot 7, 950 to 1000 | 0 | 1 | 1 | 0 | 0 | 1 |
+| from the rise of rst_n to the first rise of p1 | 1 | 0 | 1 | 0 | 1 | 0 |
+
+While rst_n is low with az high, top_gnd, vcm_sel, cf_tie, cfs_join and az_join are high and top_sum, vin_sel, cfo_join, park, strobe and wake are low, so the az loop runs while Cf and the summing node are tied. After rst_n rises this state holds until the first rise of p1, except that vcm_sel follows the code and the phases while every vin_sel stays low. The first rise of p1 opens slot R, where the az switch breaks and the park makes, and top_gnd stays high until the rise of p1e in slot 0. No strobe comes before slot 7 of the first frame. wake stays low through the first frame and changes only at the rise of p1 in slot R from the second frame on.
 
 ## Use
 

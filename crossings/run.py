@@ -19,7 +19,7 @@ TABLE = "crossings/crossings.md"
 RUNS = "build/crossings"
 
 # frame first: it is by far the longest run
-BENCHES = ["frame", "ota_ac", "ota_op", "loop", "swing", "latch", "drive"]
+BENCHES = ["frame", "ota_ac", "ota_op", "loop", "swing", "latch", "drive", "azloop", "azoffset"]
 
 FIGURE = re.compile(r"(\w+)=(\S+)")
 VERDICT = re.compile(r"row (\w+), ([a-z ]+?)(?: on the [\w ]+)?: (.*)$")

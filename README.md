@@ -34,9 +34,9 @@ so a full-scale input of ±0.2 V with code ±7 on every tap gives vcm ± 0.4 V.
 
 | block | file | contents |
 |---|---|---|
-| korrmac_ota | blocks/korrmac_ota.spice | pfet_01v8 input pair, nfet_01v8 folding sinks and cascodes, pfet_01v8 wide-swing mirror with pfet_01v8_lvt cascodes, CL = 4.0 pF |
+| korrmac_ota | blocks/korrmac_ota.spice | pfet_01v8 input pair, nfet_01v8 folding sinks and cascodes, pfet_01v8 wide-swing mirror with pfet_01v8_lvt cascodes, CL = 4.0 pF, auxiliary nfet_01v8_lvt pair of the auto-zero mode |
 | korrmac_bias | blocks/korrmac_bias.spice | wide-swing cascode bias from the 10 uA reference |
-| korrmac_core | blocks/korrmac_core.spice, layout/korrmac_core.py | OTA with its bias and load, drawn, and simulated from its extracted netlist |
+| korrmac_core | blocks/korrmac_core.spice, layout/korrmac_core.py | OTA with its bias and load, the az switch, its tie and Caz, drawn, and simulated from its extracted netlist |
 | korrmac_array | blocks/korrmac_array.spice | cap_mim_m3_1 array of 100 fF units, input transmission gates, top-plate and Cf switches, decoupling on vcm and vth |
 | korrmac_latch | blocks/korrmac_latch.spice | StrongARM latch with a NAND set-reset latch |
 | korrmac_drive | blocks/korrmac_drive.spice | kit standard cells that buffer every switch control |
@@ -44,6 +44,12 @@ so a full-scale input of ±0.2 V with code ±7 on every tap gives vcm ± 0.4 V.
 | korrmac | blocks/korrmac.spice | the cell |
 | model | model/korrmac.py, model/bench.py | charge model of the integrator, with its parameters from block simulations at each corner |
 | flow | flow/ | korrmac_ctrl through the kit's OpenROAD flow on sky130hd |
+
+## Auto-zero mode
+
+With the pin az high the cell stores the OTA's offset in every frame. korrmac_ota carries a small nfet_01v8_lvt pair whose drains sit on the two low-impedance nodes of the output mirror, at about an eighth of the input pair's gm (gm/gm_aux is 7.2 to 8.0 over the corners). One of its gates is on vcm and the other on the storage node azs, which holds Caz (1 pF of MIM units to vss). A frame is then nine slots long. In the reset slot R ahead of slot 0, Cf is tied and vint parked on vcm in p1 as in the reset of the eight-slot frame. At the rise of p2 the park opens and the az switch joins vint to azs, so the auxiliary pair closes a unity-gain loop around the OTA while both main inputs sit at vss. The loop settles with azs about gm/gm_aux times the offset away from vcm, which cancels the offset of both pairs. The az switch opens at the fall of p2e, the summing node is released after it, and the ties open at the fall of p2. Slots 0 to 7 then carry their taps without a reset. Because the loop always starts from vint at vcm, what it leaves of the offset is a fixed share of it rather than a memory of the last frame.
+
+With az low azs is tied to vcm, the frame is the eight slots of the specification's cell, and every row of the specification is judged in that state. The auxiliary pair then only adds its own offset divided by gm/gm_aux, a little noise and its 4 uA tail. The mode costs one slot in nine, so a frame lasts 9 us, and the same supply current.
 
 The datasheet is doc/datasheet.rst. Sizes and their reasons are in doc/sizing.rst, the results of the design review in doc/design_review.rst, and each design failure met on the way in doc/notes/.
 

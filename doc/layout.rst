@@ -27,7 +27,7 @@ same grid, left of the load.
 
 The OTA's auxiliary pair and the auto-zero switches are placed above the load
 and Caz, left of the channel, in a fourth p+ ring on vss. Its lower row holds
-the switches and sits over the left end of the array, next to Caz. Its upper
+the switches at its left end, a few um from the top of Caz's strap. Its upper
 row is the auxiliary pair in a common centroid of its own, with xauxtail at
 its right end.
 
@@ -63,7 +63,7 @@ its right end.
      - D B A A B D
    * - aux
      - switches
-     - xnaz, xnazd, xnazt
+     - xnazt, xnazd, xnaz
    * - aux
      - auxiliary pair
      - D R S S R D, xauxtail
@@ -72,6 +72,17 @@ A is xinp, B is xinn and D a dummy, whose gate, drain, source and well are
 all on ``common``. In the auxiliary pair, R is xauxr, S is xauxs and D a
 dummy with every terminal on vss, the net of its body. Every transistor has
 its gate contacts on one side only.
+
+The auxiliary pair is drawn as single fingers of 8 um whose source and drain
+contacts cover only the middle 1.7 um of the finger. A contact stripe couples
+to the gate beside it by about 60 aF per um of its length, and full-length
+stripes would put about 1 fF from ``azs`` on each of ``mirror_right`` and
+``aux_common``. The short contacts add about 0.2 kOhm of source resistance,
+under 1 % of the pair's gm, and R and S carry the same contacts. The dummies
+keep full-length contacts, which reach their vss track. xnaz and xnazt have a
+single diffusion contact on each side and take their source and drain vias at
+opposite ends of the finger, so that the met1 of the two sides overlaps by
+0.1 um only. This adds about 0.25 kOhm to a switch of up to 10 kOhm.
 
 Wiring
 ------
@@ -87,14 +98,68 @@ straps and a bus at the top of the array to the ``out`` trunk, and its bottom
 plates by straps and a bus at the bottom to the ``vss`` trunk.
 
 The switches have fingers of 1 um, which hold two tracks at most, so their row
-has tracks 0.5 um apart and each switch is centred on its own two tracks. The
-aux region's tracks of ``vcm``, ``azs`` and the switch ports run left to met3
-trunks over Caz. The ``azs`` trunk lands on Caz's top-plate strap, which is
+has tracks 0.5 um apart and each switch is placed where its two tracks land on
+its own stripes. The ``azs`` trunk lands on Caz's top-plate strap, which is
 extended above the ``out`` bus because met3 must keep 1.2 um from a MIM's
-bottom plate. The tracks of ``mirror_left``, ``mirror_right``, ``vbn`` and
-``vss`` run right beyond the ring, rise to met4 and cross the channel to the
-trunk of their net, clear of the rings' met2 tracks. The bottom plates of Caz
-join the ``vss`` bus, which runs under its column too.
+bottom plate, and rises past the switch row to the gate track of S. The
+``vcm`` trunk runs beside it on the outer side. In the switch row the ``vcm``
+track is drawn over the whole length of the ``azs`` track, so that the gate
+tracks above see ``vcm`` rather than ``azs``. ``az_in`` and the three gate
+nets of the switches leave to the right, away from ``azs``, and end on short
+met3 port stubs inside the ring.
+
+The auxiliary pair's row also has tracks 0.5 um apart. Every device is
+centred on the ``aux_common`` track, with ``mirror_left`` one pitch below and
+``mirror_right`` one pitch above, and a free slot lies between
+``mirror_right`` and ``vss``. The tracks of ``mirror_left``, ``mirror_right``,
+``vbn`` and ``vss`` run right beyond the ring, rise to met4 and cross the
+channel to the trunk of their net, clear of the rings' met2 tracks. The free
+slot keeps these met4 lines 1 um apart. The bottom plates of Caz join the
+``vss`` bus, which runs under its column too.
+
+Storage node
+------------
+
+``azs`` must hold its stored level while ``out`` (joined to ``az_in``
+outside the cell) swings during a frame, so its wiring capacitance to the
+swinging nets and to the OTA's internal nodes has an upper bound. The values
+below add every capacitor between the two nets in
+``build/extracted/korrmac_core.spice``.
+
+.. list-table:: Wiring capacitance of ``azs``, fF
+   :header-rows: 1
+
+   * - net
+     - bound
+     - extracted
+   * - az_in
+     - 0.1
+     - 0.069
+   * - out
+     - 0.1
+     - 0.019
+   * - mirror_left
+     - 0.3
+     - 0.078
+   * - mirror_right
+     - 0.3
+     - 0.201
+   * - aux_common
+     - 0.3
+     - 0.217
+   * - az_n, az_p, az_tie
+     - none
+     - 0.042, 0.086, 0.071
+   * - vcm
+     - none
+     - 3.63
+   * - vss
+     - none
+     - 58.9
+
+``vss`` and ``vcm`` are quiet nodes, and ``azs`` may run beside or over them
+freely. Against the 1.07 pF of Caz and its wiring, the 0.09 fF to ``az_in``
+and ``out`` lets ``azs`` follow ``out`` by about 1e-4 V/V.
 
 Ports
 -----
@@ -114,19 +179,23 @@ Ports
    * - iref, inp, inn, out
      - met3
      - top of the net's trunk
-   * - vcm, az_in, azs, az_n, az_p, az_tie
+   * - azs, vcm
      - met3
      - top of the net's trunk over Caz
+   * - az_in, az_n, az_p, az_tie
+     - met3
+     - stub right of the switches, inside the aux ring
 
 Sizes
 -----
 
 A size change is one line of ``DEVICES`` (kit device, total width of one
 schematic instance, length, fingers) or ``LOAD_UNITS``, and the rows, rings
-and array follow. The finger width w/nf must lie on the 5 nm grid. Extraction
-merges parallel fingers and instances, so the finger count is free as long as
-each net gets the schematic's total width. The script stops with a message
-if a net no longer fits over a device of its row.
+and array follow. ``CONTACTS`` holds the generator's contact options of the
+devices whose contacts are shortened. The finger width w/nf must lie on the
+5 nm grid. Extraction merges parallel fingers and instances, so the finger
+count is free as long as each net gets the schematic's total width. The
+script stops with a message if a net no longer fits over a device of its row.
 
 Checks
 ------

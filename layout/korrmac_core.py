@@ -17,11 +17,21 @@ DEVICES = {
     "cascn": ("nfet_01v8", 24, 1.5, 2),             # xcascnl1..2, xcascnr1..2, xcascnrep1..2
     "ref": ("nfet_01v8", 7.5, 2, 1),                # xirefdiode, xpullvbp, xpullvbpc
     "vbnc_diode": ("nfet_01v8", 2.2, 2, 1),         # xvbncdiode
-    "aux": ("nfet_01v8_lvt", 8, 1, 2),              # xauxr1..2, xauxs1..2 and the dummies
+    "aux": ("nfet_01v8_lvt", 8, 1, 1),              # xauxr1..2, xauxs1..2
+    "aux_edge": ("nfet_01v8_lvt", 8, 1, 1),         # the dummies beside them
     "aux_tail": ("nfet_01v8", 6, 3, 1),             # xauxtail
     "az": ("nfet_01v8_lvt", 1, 0.15, 1),            # xnaz, xnazt
     "az_dummy": ("nfet_01v8_lvt", 0.5, 0.15, 1),    # xnazd
 }
+
+# A full-length contact stripe couples to the gate beside it by about 60 aF per um. The auxiliary
+# pair takes a 1.7 um contact in the middle of each 8 um finger, which adds about 0.2 kOhm of source
+# resistance (under 1 % of its gm), and the az switches take their two vias at opposite ends.
+CONTACTS = {
+    "aux": "diffcov 17 viasrc 17 viadrn 17",
+    "az": "diffcov 40 viasrc +40 viadrn -40",
+}
+
 LOAD_UNITS = 40                                     # xload1..40
 LOAD_UNIT_SIZE = 6.92
 LOAD_COLUMNS = 4
@@ -52,6 +62,7 @@ LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 
 GRID = 0.005
+VIA_REACH = 0.1
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.7
 TRUNK_WIDTH = 0.5
@@ -187,7 +198,7 @@ def aux(gate, drain):
 
 R = aux("vcm", "mirror_left")
 S = aux("azs", "mirror_right")
-AUX_DUMMY = ("aux", "vss", None, None)
+AUX_DUMMY = ("aux_edge", "vss", None, None)
 
 # the auxiliary pair and the az switches, above the load and Caz
 AUX_REGION = {
@@ -196,19 +207,25 @@ AUX_REGION = {
     "rows": [
         {
             # fingers of 1 um hold no more than two tracks, so this row packs its tracks
-            # closer and sets each device on the middle of its own
+            # closer and sets each device where its own tracks land on its stripes. vcm is
+            # drawn over the whole azs track to keep the gate tracks off it.
             "pitch": 0.5,
-            "centred": True,
+            "fitted": True,
+            "shield": ("vcm", "azs"),
             "tracks": ["az_in", "azs", "vcm"],
             "gates": ["az_n", "az_p", "az_tie"],
             "devices": [
-                ("az", "azs", "az_n", "az_in"),
-                ("az_dummy", "azs", "az_p", "azs"),
                 ("az", "vcm", "az_tie", "azs"),
+                ("az_dummy", "azs", "az_p", "azs"),
+                ("az", "azs", "az_n", "az_in"),
             ],
         },
         {
-            "tracks": ["mirror_left", "aux_common", "mirror_right", "vss"],
+            # short contacts: every device sits on the aux_common track with mirror_left and
+            # mirror_right one pitch either side, and the free slot keeps the met4 exits apart
+            "pitch": 0.5,
+            "centre": "aux_common",
+            "tracks": ["mirror_left", "aux_common", "mirror_right", None, "vss"],
             "gates": ["vcm", "azs", "vbn"],
             "devices": [AUX_DUMMY, R, S, S, R, AUX_DUMMY, ("aux_tail", "vss", "vbn", "aux_common")],
         },
@@ -219,9 +236,11 @@ AUX_REGION = {
 TRUNKS = ["common", "fold_left", "fold_right", "sink_drain", "diode", "mirror_left", "mirror_right",
           "vbp", "vbpc", "vbnc", "vbn", "iref", "inp", "inn", "vss", "out"]
 
-# trunks over Caz, from azs on the Caz strap toward the aux region
-AUX_TRUNKS = ["azs", "vcm", "az_in", "az_n", "az_p", "az_tie"]
-PORTS = ["vdd", "vss", "iref", "inp", "inn", "out"] + AUX_TRUNKS
+# trunks over Caz, from azs on the Caz strap outward, and the switch ports on stubs right of
+# the switches, so that az_in and the gate tracks leave away from azs
+AUX_TRUNKS = ["azs", "vcm"]
+AUX_PORTS = ["az_in", "az_n", "az_p", "az_tie"]
+PORTS = ["vdd", "vss", "iref", "inp", "inn", "out"] + AUX_TRUNKS + AUX_PORTS
 
 
 def snap(value):
@@ -241,7 +260,7 @@ def generate_devices():
             f"load korrmac_device_{key} -force",
             "box 0 0 0 0",
             f"magic::gencell sky130::sky130_fd_pr__{device} x{key} w {format_size(width / fingers)} "
-            f"l {format_size(length)} nf {fingers} guard 0 topc 1 botc 0",
+            f"l {format_size(length)} nf {fingers} guard 0 topc 1 botc 0 {CONTACTS.get(key, '')}",
             f"gds write {device_dir / key}.gds",
         ]
     lines += [
@@ -305,6 +324,7 @@ class DeviceShape:
         self.pads = sorted((b for b in metal if b.y0 >= diff.y1), key=lambda b: b.cx)
         self.via_low = min(b.y0 for b in self.stripes) + 0.2
         self.via_high = max(b.y1 for b in self.stripes) - 0.2
+        self.reach = [(b.y0 + VIA_REACH, b.y1 - VIA_REACH) for b in self.stripes]
         self.pad_low = min(b.y0 for b in self.pads)
         self.pad_high = max(b.y1 for b in self.pads)
 
@@ -346,6 +366,23 @@ def add_track(tracks, net, y, x0, x1):
     tracks[key] = [snap(x0), snap(x1)]
 
 
+def stripe_nets(shape, source, gate, drain):
+    if gate is None:
+        return [source] * len(shape.stripes)
+    return [source if index % 2 == 0 else drain for index in range(len(shape.stripes))]
+
+
+# the offset that puts every track of a device on its own stripe, midway in the range that allows
+def fit_device(key, shape, nets, track_y):
+    low, high = -1e9, 1e9
+    for (reach_low, reach_high), net in zip(shape.reach, nets):
+        low = max(low, track_y[net] - reach_high)
+        high = min(high, track_y[net] - reach_low)
+    if low > high:
+        raise SystemExit(f"{key}: its tracks do not fit on its stripes")
+    return (low + high) / 2
+
+
 def place_row(layout, tracks, shapes, cells, row, x_start, y_bottom, flip):
     devices = row["devices"]
     names = row["tracks"]
@@ -357,11 +394,11 @@ def place_row(layout, tracks, shapes, cells, row, x_start, y_bottom, flip):
     offsets = []
     for key, source, gate, drain in devices:
         shape = shapes[key]
-        centre = 0.0
-        used = [track_y[net] for net in (source, drain) if net in track_y]
-        if row.get("centred") and used:
-            centre = (min(used) + max(used)) / 2
-        offsets.append(centre - (shape.via_low + shape.via_high) / 2)
+        if row.get("fitted"):
+            offsets.append(fit_device(key, shape, stripe_nets(shape, source, gate, drain), track_y))
+        else:
+            centre = track_y[row["centre"]] if "centre" in row else 0.0
+            offsets.append(centre - (shape.via_low + shape.via_high) / 2)
     pad_top = max(shapes[key].pad_high + dy for (key, *_), dy in zip(devices, offsets))
     gate_y = {net: pad_top + 0.55 + index * TRACK_PITCH for index, net in enumerate(gates)}
     plate_top = (max(gate_y.values()) if gate_y else pad_top) + 0.3
@@ -381,15 +418,13 @@ def place_row(layout, tracks, shapes, cells, row, x_start, y_bottom, flip):
         origin_y = to_y(dy)
         layout.cell.add(gdstk.Reference(cells[key], (snap(origin_x), snap(origin_y)), x_reflection=flip))
 
-        for index, stripe in enumerate(shape.stripes):
-            net = source if index % 2 == 0 else drain
-            if gate is None:
-                net = source
+        nets = stripe_nets(shape, source, gate, drain)
+        for stripe, (reach_low, reach_high), net in zip(shape.stripes, shape.reach, nets):
             if net not in track_y:
                 raise SystemExit(f"{key}: net {net} has no track in its row")
             ty = track_y[net]
-            if not shape.via_low + dy <= ty <= shape.via_high + dy:
-                raise SystemExit(f"{key}: track {net} lies outside the device")
+            if not reach_low + dy <= ty <= reach_high + dy:
+                raise SystemExit(f"{key}: track {net} lies outside its stripe")
             sx = origin_x + stripe.cx
             layout.via1(sx, to_y(ty))
             add_track(tracks, net, to_y(ty), sx, sx)
@@ -410,6 +445,12 @@ def place_row(layout, tracks, shapes, cells, row, x_start, y_bottom, flip):
             layout.via1(gx, to_y(gate_y[gate]))
             add_track(tracks, gate, to_y(gate_y[gate]), gx, gx)
         x += shape.bounds.width + DEVICE_GAP
+
+    # shield track over the span of another
+    if "shield" in row:
+        shield, net = row["shield"]
+        span = tracks[(net, snap(to_y(track_y[net])))]
+        add_track(tracks, shield, to_y(track_y[shield]), span[0], span[1])
 
     height = local_top - local_bottom
     return x - DEVICE_GAP, height
@@ -563,13 +604,13 @@ def build():
     landing_y = top_bus_y + bus + 0.5
     layout.rect(MET4, caz_strap - 1.0, top_bus_y + bus, caz_strap + 1.0, landing_y + 0.5)
     layout.via3(caz_strap, landing_y)
-    aux_trunk_x = {net: caz_strap + index * TRUNK_PITCH for index, net in enumerate(AUX_TRUNKS)}
+    aux_trunk_x = {net: caz_strap - index * TRUNK_PITCH for index, net in enumerate(AUX_TRUNKS)}
     aux_ends = {net: [] for net in AUX_TRUNKS}
     aux_ends["azs"].append(landing_y)
 
     # aux region over the load, left of the channel
     aux_tracks = {}
-    aux_x0 = aux_trunk_x[AUX_TRUNKS[-1]] + TRUNK_WIDTH / 2 + 1.5
+    aux_x0 = aux_trunk_x["azs"] + TRUNK_WIDTH / 2 + 1.5
     aux_content_x = aux_x0 + RING_WIDTH + RING_MARGIN
     aux_y0, aux_y1, aux_right = place_region(layout, aux_tracks, shapes, cells, AUX_REGION,
                                              aux_content_x, top_bus_y + bus + 1.0)
@@ -589,12 +630,17 @@ def build():
     stack_x = aux_x1 + 1.0
     if stack_x + 1.0 > trunk_x["out"] - TRUNK_WIDTH / 2:
         raise SystemExit("the aux region runs into the channel")
+    port_x = max(span[1] for (net, _), span in aux_tracks.items() if net in AUX_PORTS) + 1.5
     for (net, ty), (tx0, tx1) in aux_tracks.items():
         if net in aux_trunk_x:
             tx = aux_trunk_x[net]
             layout.via2(tx, ty)
             aux_ends[net].append(ty)
             tx0 = tx
+        elif net in AUX_PORTS:
+            tx1 = port_x + AUX_PORTS.index(net) * TRUNK_PITCH
+            layout.via2(tx1, ty)
+            draw_trunk(layout, net, tx1, [ty])
         elif net in trunk_x:
             tx = trunk_x[net]
             layout.via2(stack_x, ty)

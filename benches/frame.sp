@@ -8,8 +8,8 @@ vdd vdd 0 {vdd}
 .control
 set num_threads=1
 save vint wake vdd#branch vcm vcm_source
-* The step limit of 5 ns instead of the default 0.5 ns keeps the frame errors within about
-* 0.005 mV of a run at reltol = 1e-5 and takes less than half the time.
+* The step limit of 5 ns instead of the default 0.5 ns moves the frame errors by 0.011 mV
+* at most against the default and takes less than half the time.
 tran 0.5n 25.6u 0 5n
 
 let idd = 1e30

@@ -21,8 +21,8 @@ vforce force 0 pwl(0 0 18100n 0 18102n 1 18900n 1 18902n 0)
 .control
 set num_threads=1
 save vint
-* The step limit of 5 ns instead of the default 0.5 ns keeps the frame errors within about
-* 0.005 mV of a run at reltol = 1e-5 and takes less than half the time.
+* The step limit of 5 ns instead of the default 0.5 ns moves the frame errors by 0.011 mV
+* at most against the default and takes less than half the time.
 tran 0.5n 27u 0 5n
 
 * Each slot-end sample of the first frame after a start is compared with the

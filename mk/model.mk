@@ -3,7 +3,7 @@ MODEL_RUN ?= build/signoff/korrmac/spec/model
 
 .PHONY: model model-test linearity
 
-# the model bench at the four corners, four runs at once, into build/model/CORNER
+# the model bench at the four corners, four runs at once of two decks each, into build/model/CORNER
 model: rtl layout
 	printf '%s\n' $(MODEL_CORNERS) | xargs -P 4 -I{} \
 	  signoff sim signoff/korrmac.toml model --corner {} --out build/model/{}

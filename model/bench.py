@@ -1,5 +1,5 @@
 """Model bench: the model's parameters from block simulations at one corner, then the
-reference frames on transistors against the model.
+reference frames on transistors against the model, with az low and in the auto-zero mode.
 
 Run by signoff as a command bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
 SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP set. It exits non-zero when a simulation fails.
@@ -10,6 +10,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -23,6 +24,16 @@ import korrmac  # noqa: E402
 UNIT = "sky130_fd_pr__cap_mim_m3_1"
 NOISE_BAND = (1e3, 1e9)
 PARK_SPAN = 0.02
+
+# offset put in series with the OTA's input to read the share that the az loop leaves
+INJECTED_OFFSET_V = 2e-3
+AZ_CYCLES = 4
+FRAME_AZ_NS = (korrmac.TAPS + 1) * frames.SLOT_NS
+# the az switch may move the storage node by this much between the last two cycles
+AZ_SETTLED_V = 5e-6
+
+# cell decks at once, as many as the CI machine has cores
+PARALLEL_DECKS = 2
 
 
 class SimulationError(RuntimeError):
@@ -76,7 +87,8 @@ def run(deck_text, name, folder):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, timeout=1800)
     text = log.read_text()
-    if result.returncode != 0 or re.search(r"^error|fatal|simulation\(s\) aborted", text, re.M | re.I):
+    # a logic model that Icarus cannot open leaves the cell running with its controls stuck
+    if result.returncode != 0 or re.search(r"^error|fatal|simulation\(s\) aborted|unable to open", text, re.M | re.I):
         raise SimulationError(f"{name}: ngspice failed, see {log}")
     figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M))
     return {key: float(value) for key, value in figures.items()}
@@ -170,23 +182,146 @@ echo "loop_noise_v = $&vn"
 """
 
 
-def cell_deck(vdd, stimulus, stop_ns):
-    text = (ROOT / "benches" / "fixture.inc").read_text().replace("$ROOT", str(ROOT))
-    text = re.sub(r"^\.param\s+vcm_source_ohm\s*=.*$", f".param vcm_source_ohm={vcm_source_ohm(text):g}",
-                  text, flags=re.M | re.I)
-    return f"""korrmac model: the cell from the reset
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.1f}n {v:g}" for t, v in points) + ")"
+
+
+def autozero_deck(vdd, vcm):
+    """The az loop on the core over slot-R cycles, once with +2 mV and once with -2 mV in
+    series with the OTA's input, then the residual input offset of each with the storage
+    node forced to its mean level over the taps of the last cycle."""
+    join, park = [(0.0, 0.0)], [(0.0, 0.0), (10.0, 0.0), (11.0, 1.0)]
+    for cycle in range(AZ_CYCLES):
+        start = cycle * FRAME_AZ_NS
+        join += [(start + 500, 0), (start + 502, vdd), (start + 940, vdd), (start + 942, 0)]
+        park += [(start + 501, 1), (start + 502, 0), (start + 950, 0), (start + 951, 1)]
+    stop = AZ_CYCLES * FRAME_AZ_NS
+    last, before = stop - FRAME_AZ_NS, stop - 2 * FRAME_AZ_NS
+    cores = ""
+    measures = ""
+    for name, offset in (("plus", INJECTED_OFFSET_V), ("minus", -INJECTED_OFFSET_V)):
+        cores += f"""
+i{name} 0 iref_{name} 10u
+vin_{name} inp_{name} 0 dc {offset:g}
+x{name} vdd 0 iref_{name} inp_{name} inn_{name} out_{name} vcm out_{name} azs_{name} az_n az_p 0 korrmac_core
+cload_{name} out_{name} 0 70f
+spark_{name} out_{name} vcm park 0 park_switch
+eservo_{name} inn_{name} 0 out_{name} set 0
+sforce_{name} azs_{name} force_{name} control 0 force_switch
+vforce_{name} force_{name} 0 dc {vcm}
+.ic v(azs_{name})={vcm}
+"""
+        measures += f"""
+let stored_{name} = 1e30
+let stored_{name}_before = 1e30
+meas tran stored_{name} avg v(azs_{name}) from={last + frames.SLOT_NS:.0f}n to={stop:.0f}n
+meas tran stored_{name}_before avg v(azs_{name}) from={before + frames.SLOT_NS:.0f}n to={last:.0f}n
+if stored_{name} > 1e29 or stored_{name}_before > 1e29
+  echo "error: storage node measure failed"
+  quit 1
+end
+echo "stored_{name}_v = $&stored_{name}"
+echo "stored_{name}_before_v = $&stored_{name}_before"
+"""
+    forces = "".join(f"alter vforce_{name} dc = $&stored_{name}\nalter eservo_{name} gain = 1000\n"
+                     for name in ("plus", "minus"))
+    return f"""korrmac model: auto-zero loop of the core over slot-R cycles
 {header(vdd)}
-.include {ROOT / 'blocks' / 'korrmac.spice'}
-.include {stimulus}
-{text}
+vvcm vcm 0 {vcm}
+
+* az_join as the logic gives it in p2e of slot R, through the drive's own make delay
+vjoin join 0 {pwl(join)}
+xjoin_late join join_late vdd 0 korrmac_drive_late
+xjoin_off join join_late 0 0 vdd vdd az_off sky130_fd_sc_hd__nand2_1
+xaz_n az_off 0 0 vdd vdd az_n sky130_fd_sc_hd__inv_2
+xaz_p az_n 0 0 vdd vdd az_p sky130_fd_sc_hd__inv_2
+
+* The park holds vint on vcm except from the rise to the fall of p2 in slot R. Left open,
+* the OTA would drive vint to a rail between cycles, where the az switch leaks into the
+* storage node, while in the cell vint stays within vcm +- 0.4 V.
+vpark park 0 {pwl(park)}
+.model park_switch sw vt=0.5 vh=0.1 ron=500 roff=1e13
+
+* servos and storage forces are off until the operating point
+vset set 0 {vcm}
+vcontrol control 0 dc 0
+.model force_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
+{cores}
 .control
 set num_threads=1
-save vint wake
-tran 0.5n {stop_ns:.0f}n
-wrdata frame_wave.txt v(vint) v(wake)
+save azs_plus azs_minus out_plus out_minus inn_plus inn_minus
+tran 0.5n {stop:.0f}n 0 5n
+{measures}
+* input that holds out at vcm with the stored level on the auxiliary pair
+{forces}alter vcontrol dc = 1
+op
+if abs(v(out_plus) - {vcm}) > 1m or abs(v(out_minus) - {vcm}) > 1m
+  echo "error: servo did not hold the outputs at {vcm} V"
+  quit 1
+end
+let residual_plus = v(inn_plus)
+let residual_minus = v(inn_minus)
+echo "residual_plus_v = $&residual_plus"
+echo "residual_minus_v = $&residual_minus"
 .endc
 .end
 """
+
+
+def auto_zero_residual(figures):
+    """r0 and k from the residual input offsets of the two runs of the az loop deck."""
+    names = ["residual_plus_v", "residual_minus_v", "stored_plus_v", "stored_plus_before_v",
+             "stored_minus_v", "stored_minus_before_v"]
+    absent = [name for name in names if name not in figures]
+    if absent:
+        raise SimulationError(f"autozero: {', '.join(absent)} not printed")
+    for name in ("plus", "minus"):
+        drift = figures[f"stored_{name}_v"] - figures[f"stored_{name}_before_v"]
+        if abs(drift) > AZ_SETTLED_V:
+            raise SimulationError(f"autozero: storage node still moves {1e6 * drift:.1f} uV a cycle")
+    plus, minus = figures["residual_plus_v"], figures["residual_minus_v"]
+    return (plus + minus) / 2, (plus - minus) / (2 * INJECTED_OFFSET_V)
+
+
+def cell_fixture(az=False):
+    """The fixture's text, with its includes inlined because ngspice leaves $ROOT unexpanded
+    in an included file, the bench's vcm source, and the mode pin."""
+    text = (ROOT / "benches" / "fixture.inc").read_text()
+    text = re.sub(r"^\.include\s+\$ROOT/(\S+)\s*$", lambda found: (ROOT / found.group(1)).read_text(), text,
+                  flags=re.M | re.I)
+    text = text.replace("$ROOT", str(ROOT))
+    text = re.sub(r"^\.param\s+vcm_source_ohm\s*=.*$", f".param vcm_source_ohm={vcm_source_ohm(text):g}",
+                  text, flags=re.M | re.I)
+    text, found = re.subn(r"^\.param\s+az_mode\s*=.*$", f".param az_mode={int(az)}", text, flags=re.M | re.I)
+    if found != 1:
+        raise SimulationError(f"the fixture sets az_mode {found} times, not once")
+    return text
+
+
+def cell_deck(vdd, stimulus, stop_ns, az=False, wave="frame_wave.txt"):
+    title = "the cell in the auto-zero mode" if az else "the cell from the reset"
+    return f"""korrmac model: {title}
+{header(vdd)}
+.include {ROOT / 'blocks' / 'korrmac.spice'}
+.include {stimulus}
+{cell_fixture(az)}
+.control
+set num_threads=1
+save vint wake
+* The step limit of 5 ns instead of the default 0.5 ns moves the frame errors by 0.011 mV
+* at most against the default and takes less than half the time.
+tran 0.5n {stop_ns:.0f}n 0 5n
+wrdata {wave} v(vint) v(wake)
+.endc
+.end
+"""
+
+
+def run_all(decks, folder):
+    """Run (deck text, name) pairs, PARALLEL_DECKS at once; the first failure is raised."""
+    with ThreadPoolExecutor(max_workers=PARALLEL_DECKS) as pool:
+        jobs = [pool.submit(run, text, name, folder) for text, name in decks]
+        return [job.result() for job in jobs]
 
 
 def read_transfer(path):
@@ -239,26 +374,28 @@ CALIBRATION_CODES = ([7, 7, -7, -7, 7, -7, 0, 0], [-7, -7, 7, 7, -7, 7, 0, 0])
 
 # the second frame is needed up to its first tap only
 CALIBRATION_STOP_NS = frames.slot_start_ns(1, 1)
+CALIBRATION_STOP_AZ_NS = frames.slot_start_ns(1, 1, az=True)
 
 
 def calibration_frames(vcm, codes=CALIBRATION_CODES):
     return [frames.Frame(vcm + 0.2, tuple((code, vcm) for code in row)) for row in codes]
 
 
-def fit_charges(p, calibration, rows, stop_ns):
+def fit_charges(p, calibration, rows, stop_ns, az=False):
     """q_reset, and q_first and q_tap of each sign, from the zero-input frames run back to
-    back from one reset, using every tap sampled before stop_ns.
+    back from one reset, using every tap sampled before stop_ns. az takes the mode's timing,
+    and p is then the mode's view of the parameters (korrmac.auto_zero).
 
     q_reset comes from the first restart. Each frame restarts from its own reset, so slot 0
     of each frame gives q_first, and the later slots with a code give q_tap."""
-    restarts = frames.restart_times_ns(len(calibration))
+    restarts = frames.restart_times_ns(len(calibration), az)
     first, later = {"+": [], "-": []}, {"+": [], "-": []}
     for f, frame in enumerate(calibration):
         if restarts[f] > stop_ns:
             break
         previous = level(rows, restarts[f])
         for slot, (code, _) in enumerate(frame.taps):
-            t = frames.slot_start_ns(f, slot) + frames.SAMPLE_NS
+            t = frames.slot_start_ns(f, slot, az) + frames.SAMPLE_NS
             if t > stop_ns:
                 break
             now = level(rows, t)
@@ -287,15 +424,24 @@ def sign_split(p):
     return plus - minus
 
 
-def compare(p, reference, rows):
-    """Largest |model - transistors| at vint over every restart and every tap of the frames."""
+def mode_change(errors_low, errors_az):
+    """Largest change of a frame's error from az low to az high, and how far the worst error
+    with az high exceeds the worst with az low (zero where it is lower)."""
+    shift = max(abs(high - low) for high, low in zip(errors_az, errors_low, strict=True))
+    excess = max(0.0, max(map(abs, errors_az)) - max(map(abs, errors_low)))
+    return shift, excess
+
+
+def compare(p, reference, rows, az=False):
+    """Largest |model - transistors| at vint over every restart and every tap of the frames.
+    In the mode (az) p is the mode's view of the parameters."""
     worst = 0.0
     restart = korrmac.restart(p)
     for f, frame in enumerate(reference):
-        worst = max(worst, abs(level(rows, frames.restart_times_ns(len(reference))[f]) - restart))
+        worst = max(worst, abs(level(rows, frames.restart_times_ns(len(reference), az)[f]) - restart))
         levels = korrmac.frame(p, frame.taps)
         for slot, value in enumerate(levels):
-            t = frames.slot_start_ns(f, slot) + frames.SAMPLE_NS
+            t = frames.slot_start_ns(f, slot, az) + frames.SAMPLE_NS
             worst = max(worst, abs(level(rows, t) - value))
     return worst
 
@@ -326,23 +472,45 @@ def main():
         ota_noise_v=core["loop_noise_v"], notes={"noise_band_hz": list(NOISE_BAND)})
     korrmac.check(p)
 
-    # fixed charges from the zero-input frames
+    # residual offset of the az loop
+    loop = run(autozero_deck(vdd, vcm), "autozero", folder)
+    p.az_residual_v, p.az_residual_fraction = auto_zero_residual(loop)
+    p.az_reset_charge_c = 0.0
+    p.az_first_tap_charge_c, p.az_tap_charge_c = {"+": 0.0, "-": 0.0}, {"+": 0.0, "-": 0.0}
+    korrmac.check(p)
+
+    # calibration and reference frames in both modes, the longest runs first
     calibration = calibration_frames(vcm)
     (folder / "calibration.inc").write_text(frames.stimulus(calibration))
-    run(cell_deck(vdd, folder / "calibration.inc", CALIBRATION_STOP_NS), "calibration", folder)
-    wave = frames.read_wave(folder / "frame_wave.txt")
-    (folder / "frame_wave.txt").rename(folder / "calibration_wave.txt")
-    fitted = fit_charges(p, calibration, wave, CALIBRATION_STOP_NS)
-    p.reset_charge_c, p.first_tap_charge_c, p.tap_charge_c = fitted
+    (folder / "calibration_az.inc").write_text(frames.stimulus(calibration, az=True))
+    reference = frames.reference()
+    stimulus = ROOT / "benches" / "stimulus"
+    run_all([
+        (cell_deck(vdd, stimulus / "reference_az.inc", frames.stop_ns(len(reference), az=True), True,
+                   "frame_az_wave.txt"), "reference_az"),
+        (cell_deck(vdd, stimulus / "reference.inc", frames.stop_ns(len(reference))), "reference"),
+        (cell_deck(vdd, folder / "calibration_az.inc", CALIBRATION_STOP_AZ_NS, True, "calibration_az_wave.txt"),
+         "calibration_az"),
+        (cell_deck(vdd, folder / "calibration.inc", CALIBRATION_STOP_NS, False, "calibration_wave.txt"),
+         "calibration")], folder)
+
+    # fixed charges from the zero-input frames
+    wave = frames.read_wave(folder / "calibration_wave.txt")
+    p.reset_charge_c, p.first_tap_charge_c, p.tap_charge_c = fit_charges(p, calibration, wave, CALIBRATION_STOP_NS)
+    wave = frames.read_wave(folder / "calibration_az_wave.txt")
+    fitted = fit_charges(korrmac.auto_zero(p), calibration, wave, CALIBRATION_STOP_AZ_NS, az=True)
+    p.az_reset_charge_c, p.az_first_tap_charge_c, p.az_tap_charge_c = fitted
     korrmac.check(p)
     korrmac.save(p, folder / "model_parameters.json")
 
     # reference frames on transistors
-    reference = frames.reference()
-    stimulus = ROOT / "benches" / "stimulus" / "reference.inc"
-    run(cell_deck(vdd, stimulus, frames.stop_ns(len(reference))), "reference", folder)
     rows = frames.read_wave(folder / "frame_wave.txt")
     delta = compare(p, reference, rows)
+    rows_az = frames.read_wave(folder / "frame_az_wave.txt")
+    delta_az = compare(korrmac.auto_zero(p), reference, rows_az, az=True)
+    errors_low = frames.score(reference, rows, vdd)[3]
+    worst_az, wrong_az, _, errors_az = frames.score(reference, rows_az, vdd, az=True)
+    shift, excess = mode_change(errors_low, errors_az)
 
     levels = korrmac.frame(p, reference[0].taps)
     errors = [korrmac.frame(p, frame.taps)[-1] - korrmac.ideal(vcm, frame.taps) for frame in reference]
@@ -369,6 +537,14 @@ def main():
     print(f"noise_ktc_uv = {1e6 * ktc:.2f}")
     print(f"noise_ota_uv = {1e6 * ota:.2f}")
     print(f"noise_uv = {1e6 * total:.2f}")
+    print(f"az_delta_mv = {1e3 * delta_az:.4f}")
+    print(f"az_frame_error_mv = {worst_az:.4f}")
+    print(f"az_error_shift_mv = {1e3 * shift:.4f}")
+    print(f"az_error_excess_mv = {1e3 * excess:.4f}")
+    print(f"az_wake_errors = {wrong_az}")
+    print(f"az_residual_uv = {1e6 * p.az_residual_v:.2f}")
+    print(f"az_residual_fraction = {p.az_residual_fraction:.4f}")
+    print(f"az_offset_gain = {korrmac.offset_gain_az(p):.4f}")
     return 0
 
 

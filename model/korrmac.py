@@ -20,12 +20,38 @@ Ipark is the current that the OTA drives into the park while both its inputs sit
 flows out through the source impedance Rvcm of vcm, so the cfo tie stores vcm + Rvcm Ipark
 on Cf. It is read from the OTA with its output held at vcm, as a function of the input
 beyond the one that balances it, which is -vsum(vcm) in the reset.
+
+In the auto-zero mode (pin az high) each frame starts with a reset slot R, in which the
+auxiliary loop stores the OTA's offset on Caz. Through the frame the OTA then has the
+residual input offset
+
+    Vres = r0 + k Vos
+
+where r0 is the residual of the OTA without mismatch and k the share of an added offset Vos
+that the loop leaves, both from a block simulation of the loop at the corner. The mode's
+transfer is the az-low one moved so that it holds vint at vcm with Vres at its input,
+
+    vsum_az(vint) = vsum(vint) - vsum(vcm) + r0,
+
+and a part whose offset differs by Vos from the nominal has r0 + k Vos in place of r0. The
+cfo tie opens at the fall of p2 of slot R, long after the park has opened, so Cf stores vcm
+itself:
+
+    vint0 = vcm + (1 + Cps / Cf) vsum_az(vint0) - q_reset_az / Cf.
+
+The taps follow the tap equation with vsum_az and the mode's own fixed charges, q_first_az
+in slot 0 and q_tap_az later, all from a calibration run in the mode. An added offset Vos
+reaches vint as
+
+    k (1 + Cps / Cf + 8 (Ctop + Cpt) / Cf) Vos.
+
+A parameter set without the mode's fields (all None) still serves the az-low model.
 """
 
 import json
 import math
 from bisect import bisect_left
-from dataclasses import asdict, dataclass, field
+from dataclasses import MISSING, asdict, dataclass, field, replace
 
 BOLTZMANN = 1.380649e-23
 TAPS = 8
@@ -52,6 +78,11 @@ class Parameters:
     vcm_source_ohm: float           # Rvcm
     ota_noise_v: float              # closed-loop output noise of the transfer phase, rms
     notes: dict = field(default_factory=dict)
+    az_residual_v: float = None         # r0
+    az_residual_fraction: float = None  # k
+    az_reset_charge_c: float = None     # q_reset_az
+    az_first_tap_charge_c: dict = None  # q_first_az by sign
+    az_tap_charge_c: dict = None        # q_tap_az by sign
 
     @property
     def cf(self):
@@ -66,6 +97,10 @@ class Parameters:
 
 
 FIELDS = {name for name in Parameters.__dataclass_fields__}
+REQUIRED = {name for name, spec in Parameters.__dataclass_fields__.items()
+            if spec.default is MISSING and spec.default_factory is MISSING}
+AUTO_ZERO_FIELDS = ("az_residual_v", "az_residual_fraction", "az_reset_charge_c", "az_first_tap_charge_c",
+                    "az_tap_charge_c")
 
 
 def save(parameters, path):
@@ -79,7 +114,7 @@ def load(path):
         raw = json.load(handle)
     if not isinstance(raw, dict):
         raise ValueError(f"{path}: not a parameter set")
-    missing = {name for name in FIELDS if name != "notes"} - set(raw)
+    missing = REQUIRED - set(raw)
     extra = set(raw) - FIELDS
     if missing or extra:
         raise ValueError(f"{path}: missing {sorted(missing)}, unknown {sorted(extra)}")
@@ -112,6 +147,29 @@ def check(p):
         raise ValueError("the park current's inputs must rise")
     if p.vcm_source_ohm < 0:
         raise ValueError("the vcm source impedance cannot be negative")
+    check_auto_zero(p)
+
+
+def has_auto_zero(p):
+    return any(getattr(p, name) is not None for name in AUTO_ZERO_FIELDS)
+
+
+def check_auto_zero(p):
+    """The mode's fields are all None, or all set and sound."""
+    if not has_auto_zero(p):
+        return
+    absent = [name for name in AUTO_ZERO_FIELDS if getattr(p, name) is None]
+    if absent:
+        raise ValueError(f"auto-zero mode incomplete, {', '.join(absent)} not set")
+    for charges in (p.az_tap_charge_c, p.az_first_tap_charge_c):
+        if not isinstance(charges, dict) or set(charges) != {"+", "-"}:
+            raise ValueError("fixed charges of the auto-zero mode need exactly the signs + and -")
+    numbers = [p.az_residual_v, p.az_residual_fraction, p.az_reset_charge_c]
+    numbers += [charges[sign] for charges in (p.az_tap_charge_c, p.az_first_tap_charge_c) for sign in "+-"]
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in numbers):
+        raise ValueError("auto-zero parameter not a finite number")
+    if not -1 < p.az_residual_fraction < 1:
+        raise ValueError(f"auto-zero residual fraction {p.az_residual_fraction} leaves the whole offset or more")
 
 
 def interpolate(xs, ys, x, what):
@@ -222,3 +280,41 @@ def noise(p, temp_c=None):
     noise_gain = 1 + (ctop + p.sum_parasitic_f) / p.cf
     ota = TAPS * (ctop / p.cf / noise_gain) ** 2 * p.ota_noise_v ** 2 + p.ota_noise_v ** 2
     return math.sqrt(ktc), math.sqrt(ota), math.sqrt(ktc + ota)
+
+
+def require_auto_zero(p):
+    if not has_auto_zero(p):
+        raise ValueError(f"parameters of {p.corner} hold no auto-zero mode")
+    check_auto_zero(p)
+
+
+def auto_zero(p):
+    """Parameters under which the az-low equations describe the auto-zero mode: the transfer
+    moved to r0 at vcm, no park term, and the mode's fixed charges."""
+    require_auto_zero(p)
+    shift = p.az_residual_v - vsum(p, p.vcm)
+    return replace(p, transfer_vsum=[v + shift for v in p.transfer_vsum], vcm_source_ohm=0.0,
+                   reset_charge_c=p.az_reset_charge_c, first_tap_charge_c=dict(p.az_first_tap_charge_c),
+                   tap_charge_c=dict(p.az_tap_charge_c))
+
+
+def restart_az(p):
+    """vint after slot R of the auto-zero mode."""
+    return restart(auto_zero(p))
+
+
+def frame_az(p, taps, start=None):
+    """vint after each tap of a frame in the auto-zero mode, as frame() does with az low."""
+    return frame(auto_zero(p), taps, start)
+
+
+def residual_gain_az(p):
+    """d vint / d Vres over a frame in the auto-zero mode: once through the reset and once a
+    tap through Ctop, with no park term."""
+    require_auto_zero(p)
+    return 1 + p.sum_parasitic_f / p.cf + TAPS * (p.ctop + p.top_parasitic_f) / p.cf
+
+
+def offset_gain_az(p):
+    """d vint / d Vos over a frame in the auto-zero mode, k times the residual's path."""
+    return p.az_residual_fraction * residual_gain_az(p)

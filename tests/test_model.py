@@ -1,5 +1,7 @@
 import json
 import math
+import re
+import subprocess
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -79,14 +81,14 @@ def test_sign_frames_agree_when_charges_do_not_depend_on_sign():
     assert abs(bench.sign_split(real_parameters())) > 1e-5
 
 
-def calibration_wave(p, calibration):
+def calibration_wave(p, calibration, az=False):
     """Rows (time, vint, wake) of the model's own levels at each restart and tap sample."""
     rows = [(0.0, p.vcm, 0.0)]
-    restarts = frames.restart_times_ns(len(calibration))
+    restarts = frames.restart_times_ns(len(calibration), az)
     for f, frame in enumerate(calibration):
         rows.append((restarts[f] * 1e-9, korrmac.restart(p), 0.0))
         for slot, value in enumerate(korrmac.frame(p, frame.taps)):
-            rows.append(((frames.slot_start_ns(f, slot) + frames.SAMPLE_NS) * 1e-9, value, 0.0))
+            rows.append(((frames.slot_start_ns(f, slot, az) + frames.SAMPLE_NS) * 1e-9, value, 0.0))
     return rows
 
 
@@ -208,3 +210,208 @@ def test_vcm_source_comes_from_the_fixture_unless_signoff_sets_it(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VCM_SOURCE_OHM")
     with pytest.raises(bench.SimulationError):
         bench.vcm_source_ohm("rvcm vcm_source vcm 1k\n")
+
+
+def with_auto_zero(p, residual=0.0, fraction=0.05, reset=0.0, first=(0.0, 0.0), later=(0.0, 0.0)):
+    return replace(p, az_residual_v=residual, az_residual_fraction=fraction, az_reset_charge_c=reset,
+                   az_first_tap_charge_c={"+": first[0], "-": first[1]},
+                   az_tap_charge_c={"+": later[0], "-": later[1]})
+
+
+def test_mode_stores_vcm_without_the_park_term():
+    p = with_auto_zero(linear_park(replace(ideal_parameters(), transfer_vsum=[1e-3, 1e-3]), 300e-6, 1000.0))
+    assert korrmac.restart(p) == pytest.approx(0.8 + 0.3e-3 + 1e-3, abs=1e-9)
+    assert korrmac.restart_az(p) == pytest.approx(0.8, abs=1e-9)
+
+
+def test_mode_offset_is_the_residual_not_the_offset():
+    p = with_auto_zero(replace(ideal_parameters(), transfer_vsum=[5e-3, 5e-3]), residual=1e-4)
+    taps = [(7, 0.8)] * 8
+    assert korrmac.frame_az(p, taps)[-1] - 0.8 == pytest.approx(3.0 * 1e-4, rel=1e-6)
+    assert korrmac.frame_az(with_auto_zero(p, residual=-1e-4), taps)[-1] - 0.8 == pytest.approx(-3.0e-4, rel=1e-6)
+
+
+def test_mode_offset_gain_is_the_fraction_times_the_path_without_park():
+    p = with_auto_zero(linear_park(replace(ideal_parameters(), transfer_vsum=[1e-3, 1e-3]), 300e-6, 1000.0),
+                       residual=2e-6, fraction=0.05)
+    assert korrmac.offset_gain_az(p) == pytest.approx(0.15, rel=1e-9)
+    assert korrmac.residual_gain_az(p) == pytest.approx(3.0, rel=1e-9)
+    taps = [(7, 0.8)] * 8
+    moved = with_auto_zero(p, residual=2e-6 + 0.05 * 1e-3, fraction=0.05)
+    step = korrmac.frame_az(moved, taps)[-1] - korrmac.frame_az(p, taps)[-1]
+    assert step == pytest.approx(korrmac.offset_gain_az(p) * 1e-3, rel=1e-6)
+
+
+def test_mode_keeps_the_finite_gain_of_the_transfer():
+    gain = 1000.0
+    p = with_auto_zero(replace(ideal_parameters(), transfer_vsum=[0.8 / gain + 2e-3, -1.0 / gain + 2e-3]))
+    low = replace(p, transfer_vsum=[0.8 / gain, -1.0 / gain])
+    assert korrmac.frame_az(p, [(7, 1.0)]) == pytest.approx(korrmac.frame(low, [(7, 1.0)]), abs=1e-12)
+
+
+def test_mode_takes_its_own_fixed_charges():
+    p = with_auto_zero(replace(real_parameters(), transfer_vsum=[0.0, 0.0]), fraction=0.0, reset=-28e-15,
+                       first=(28e-15, 56e-15), later=(0.0, 28e-15))
+    assert korrmac.restart_az(p) == pytest.approx(0.81, abs=1e-7)
+    assert korrmac.frame_az(p, [(7, 0.8), (-7, 0.8), (7, 0.8)], start=0.8) == pytest.approx(
+        [0.8, 0.79, 0.79], abs=1e-7)
+    levels = korrmac.frame_az(p, [(-7, 0.8), (7, 0.8)])
+    assert levels == pytest.approx([0.79, 0.79], abs=1e-7)
+
+
+def test_az_low_ignores_the_mode():
+    p = real_parameters()
+    taps = [(7, 1.0), (-3, 0.7), (5, 0.65), (0, 1.0), (-7, 0.9), (2, 0.8), (6, 0.95), (-1, 0.6)]
+    mode = with_auto_zero(p, residual=3e-4, reset=5e-15, first=(1e-15, 2e-15), later=(3e-15, 4e-15))
+    assert korrmac.frame(mode, taps) == korrmac.frame(p, taps)
+    assert korrmac.restart(mode) == korrmac.restart(p)
+    assert korrmac.offset_gain(mode) == korrmac.offset_gain(p)
+
+
+def test_mode_fit_recovers_the_charges_of_a_calibration_wave():
+    p = with_auto_zero(real_parameters(), residual=3e-6, fraction=0.02, reset=-0.7e-15,
+                       first=(0.35e-15, 0.31e-15), later=(0.02e-15, 0.03e-15))
+    calibration = bench.calibration_frames(p.vcm)
+    rows = calibration_wave(korrmac.auto_zero(p), calibration, az=True)
+    blank = with_auto_zero(p, residual=3e-6, fraction=0.02)
+    reset, first, later = bench.fit_charges(korrmac.auto_zero(blank), calibration, rows,
+                                            bench.CALIBRATION_STOP_AZ_NS, az=True)
+    assert reset == pytest.approx(p.az_reset_charge_c, abs=1e-19)
+    for sign in "+-":
+        assert first[sign] == pytest.approx(p.az_first_tap_charge_c[sign], abs=1e-19)
+        assert later[sign] == pytest.approx(p.az_tap_charge_c[sign], abs=1e-19)
+    with pytest.raises(bench.SimulationError, match="first-tap"):
+        bench.fit_charges(korrmac.auto_zero(blank), calibration, rows, bench.CALIBRATION_STOP_NS, az=True)
+
+
+def test_mode_comparison_reads_the_mode_timing():
+    p = with_auto_zero(real_parameters(), residual=3e-6, fraction=0.02, reset=-0.7e-15,
+                       first=(0.35e-15, 0.31e-15), later=(0.02e-15, 0.03e-15))
+    reference = frames.reference()
+    rows = calibration_wave(korrmac.auto_zero(p), reference, az=True)
+    rows.append((frames.stop_ns(len(reference), az=True) * 1e-9, korrmac.restart_az(p), 0.0))
+    assert bench.compare(korrmac.auto_zero(p), reference, rows, az=True) == pytest.approx(0.0, abs=1e-9)
+    assert bench.compare(korrmac.auto_zero(p), reference, rows) > 0.1
+
+
+def test_residual_and_fraction_from_the_two_injected_offsets():
+    figures = {"residual_plus_v": 4e-6 + 0.03 * 2e-3, "residual_minus_v": 4e-6 - 0.03 * 2e-3,
+               "stored_plus_v": 0.8138, "stored_plus_before_v": 0.8138,
+               "stored_minus_v": 0.7859, "stored_minus_before_v": 0.7859}
+    residual, fraction = bench.auto_zero_residual(figures)
+    assert residual == pytest.approx(4e-6, abs=1e-12)
+    assert fraction == pytest.approx(0.03, rel=1e-9)
+    swapped = dict(figures, residual_plus_v=figures["residual_minus_v"], residual_minus_v=figures["residual_plus_v"])
+    assert bench.auto_zero_residual(swapped)[1] == pytest.approx(-0.03, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda figures: figures.pop("residual_minus_v"),
+    lambda figures: figures.pop("stored_plus_before_v"),
+    lambda figures: figures.update(stored_minus_before_v=0.7860),
+])
+def test_missing_or_unsettled_loop_figures_fail(garble):
+    figures = {"residual_plus_v": 6.4e-5, "residual_minus_v": -5.6e-5, "stored_plus_v": 0.8138,
+               "stored_plus_before_v": 0.8138, "stored_minus_v": 0.7859, "stored_minus_before_v": 0.7859}
+    garble(figures)
+    with pytest.raises(bench.SimulationError):
+        bench.auto_zero_residual(figures)
+
+
+def test_loop_deck_injects_both_signs_and_follows_slot_r(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = bench.autozero_deck(1.8, 0.8)
+    assert "vin_plus inp_plus 0 dc 0.002\n" in deck
+    assert "vin_minus inp_minus 0 dc -0.002\n" in deck
+    for cycle in range(bench.AZ_CYCLES):
+        start = cycle * bench.FRAME_AZ_NS
+        assert f"{start + 500:.1f}n 0 {start + 502:.1f}n 1.8 {start + 940:.1f}n 1.8 {start + 942:.1f}n 0" in deck
+        assert f"{start + 501:.1f}n 1 {start + 502:.1f}n 0 {start + 950:.1f}n 0 {start + 951:.1f}n 1" in deck
+
+
+def test_cell_fixture_sets_the_mode_and_fills_in_the_root(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VCM_SOURCE_OHM", raising=False)
+    for az in (False, True):
+        text = bench.cell_fixture(az)
+        assert "$ROOT" not in text
+        assert "d_cosim" in text
+        assert len(re.findall(r"^\.param az_mode=", text, re.M)) == 1
+        assert f".param az_mode={int(az)}\n" in text
+
+
+def test_fixture_without_the_mode_pin_fails(monkeypatch, tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "fixture.inc").write_text(".param vcm_source_ohm=1k\nvaz az 0 0\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    monkeypatch.delenv("SIGNOFF_VCM_SOURCE_OHM", raising=False)
+    with pytest.raises(bench.SimulationError, match="az_mode"):
+        bench.cell_fixture(True)
+
+
+def test_parameters_with_the_mode_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    p = with_auto_zero(real_parameters(), residual=3e-6, first=(0.35e-15, 0.31e-15))
+    korrmac.save(p, path)
+    assert korrmac.load(path) == p
+
+
+def test_parameter_file_without_the_mode_still_loads(tmp_path):
+    path = tmp_path / "parameters.json"
+    korrmac.save(real_parameters(), path)
+    raw = json.loads(path.read_text())
+    for name in korrmac.AUTO_ZERO_FIELDS:
+        raw.pop(name)
+    path.write_text(json.dumps(raw))
+    p = korrmac.load(path)
+    assert p == real_parameters()
+    with pytest.raises(ValueError, match="no auto-zero"):
+        korrmac.restart_az(p)
+    with pytest.raises(ValueError, match="no auto-zero"):
+        korrmac.offset_gain_az(p)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda raw: raw.pop("az_residual_fraction"),
+    lambda raw: raw.update(az_tap_charge_c=None),
+    lambda raw: raw["az_first_tap_charge_c"].pop("+"),
+    lambda raw: raw.update(az_residual_v="3u"),
+    lambda raw: raw.update(az_reset_charge_c=math.nan),
+    lambda raw: raw.update(az_residual_fraction=1.5),
+])
+def test_garbled_mode_fails(tmp_path, garble):
+    path = tmp_path / "parameters.json"
+    korrmac.save(with_auto_zero(real_parameters()), path)
+    raw = json.loads(path.read_text())
+    garble(raw)
+    path.write_text(json.dumps(raw))
+    with pytest.raises((ValueError, TypeError)):
+        korrmac.load(path)
+
+
+@pytest.mark.parametrize("log, fails", [
+    ("unit_f = 1e-13\n", False),
+    ("$root/build/rtl/korrmac_ctrl.vvp: Unable to open input file.\nunit_f = 1e-13\n", True),
+    ("Error: RHS \"v(inn_plus)\" invalid\n", True),
+])
+def test_run_fails_on_a_logic_model_that_does_not_load(monkeypatch, tmp_path, log, fails):
+    def ngspice(command, cwd, stdout, **options):
+        stdout.write(log)
+        return subprocess.CompletedProcess(command, 0)
+    monkeypatch.setattr(bench.subprocess, "run", ngspice)
+    if fails:
+        with pytest.raises(bench.SimulationError):
+            bench.run("deck\n", "cell", tmp_path)
+    else:
+        assert bench.run("deck\n", "cell", tmp_path) == {"unit_f": 1e-13}
+
+
+def test_mode_change_of_the_frame_errors():
+    shift, excess = bench.mode_change([1e-4, 7e-4, 2e-4], [-3e-4, 3e-4, -4e-4])
+    assert shift == pytest.approx(6e-4, abs=1e-12)
+    assert excess == 0.0
+    shift, excess = bench.mode_change([1e-4, -2e-4, 0.0], [1.5e-4, -5e-4, 0.0])
+    assert shift == pytest.approx(3e-4, abs=1e-12)
+    assert excess == pytest.approx(3e-4, abs=1e-12)
+    with pytest.raises(ValueError):
+        bench.mode_change([1e-4, 2e-4], [1e-4])

@@ -38,6 +38,15 @@ Between frames Cf is reset. The summing node is tied to vss through cfs, cfo is 
 
 The blocks, their sizes and the reasons for them are described in doc/sizing.rst, and the layout of the drawn core in doc/layout.rst.
 
+Auto-zero mode
+~~~~~~~~~~~~~~
+
+With az high the OTA's offset is stored in every frame. korrmac_ota holds an auxiliary nfet_01v8_lvt pair (16 um by 1 um a side, 4 uA of tail from the bias) whose drains sit on the two low-impedance nodes of the output mirror, so that it steers the output current at about an eighth of the input pair's gm (gm/gm_aux is 7.2 to 8.0 over the corners). One gate is on vcm, the other on the storage node azs, which holds Caz, ten MIM units (1 pF) to vss. korrmac_core also holds the az switch from vint to azs (nfet_01v8_lvt, 1 um) with a half-size dummy on azs, and the tie that holds azs on vcm while the mode is off.
+
+A frame in the mode is nine slots long. In the reset slot R ahead of slot 0, the ties and the park make in p1 as in the reset of the eight-slot frame. At the rise of p2 the park breaks and the az switch makes, so the auxiliary pair closes a unity-gain loop around the OTA while both main inputs sit at vss, and vint settles near vcm minus gm/gm_aux times the offset. The az switch breaks at the fall of p2e, the summing node is released after it, and the ties open at the fall of p2. korrmac_drive orders each of these breaks at least 1 ns ahead of the make or release that follows it. Slots 0 to 7 carry their taps without a reset. Because the loop always starts from vint at vcm, the share of the offset that it leaves at the end of p2e is the same in every frame. While rst_n is low in the mode the loop runs, so azs has settled before the first frame.
+
+With az low azs is tied to vcm, the frame is the eight slots of the specification's cell, and every row of the specification is judged in that state. The auxiliary pair then adds its own offset divided by gm/gm_aux, about 2 % of noise and its tail current. The mode costs one slot in nine.
+
 Ports
 -----
 
@@ -77,6 +86,10 @@ Ports
      - in
      - 0 / vdd
      - logic reset, active low
+   * - az
+     - in
+     - 0 / vdd
+     - auto-zero mode, high to store the OTA's offset in a reset slot ahead of every frame; changed only while rst_n is low
    * - sgn, mag[2:0]
      - in
      - 0 / vdd
@@ -119,7 +132,7 @@ Timing
      - at p1 of slot 0
      -
 
-Slot 0 of a frame is the slot of the first rise of p1 after rst_n rises. rst_n must rise while p1 is low, at least 20 ns before that edge. While rst_n is low the summing node and Cf are tied, vint is parked on vcm and wake is low. The first frame after rst_n is decided at the start of the second, and wake stays low until then. The state of every switch control in every part of the slot is tabulated in the README under Timing, and the logic's testbench checks the RTL against those tables.
+Slot 0 of a frame is the slot of the first rise of p1 after rst_n rises, or slot R with az high. rst_n must rise while p1 is low, at least 20 ns before that edge. While rst_n is low the summing node and Cf are tied and wake is low, and vint is parked on vcm with az low or joined to azs with az high. The first frame after rst_n is decided at the start of the second, and wake stays low until then. The state of every switch control in every part of the slot is tabulated in the README under Timing, and the logic's testbench checks the RTL against those tables.
 
 Operating conditions
 --------------------

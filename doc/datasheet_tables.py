@@ -36,6 +36,11 @@ PRINTED = {
     "noise_ktc_uv": ("kT/C noise at vint", "uVrms"),
     "noise_ota_uv": ("OTA noise at vint", "uVrms"),
     "noise_uv": ("total noise at vint", "uVrms"),
+    "az_delta_mv": ("model against transistors at vint with az high, largest difference", "mV"),
+    "az_frame_error_mv": ("accumulation error on transistors with az high", "mV"),
+    "az_residual_uv": ("residual input offset with az high, no mismatch", "uV"),
+    "az_residual_fraction": ("share of the offset left by the az loop", ""),
+    "az_offset_gain": ("offset gain with az high, vint over OTA offset", ""),
 }
 
 
@@ -123,6 +128,13 @@ def model_table(models, values, corners):
     lines.append(("later-tap charge, negative code", "fC", charge(lambda p: p.tap_charge_c["-"])))
     lines.append(("reset charge", "fC", charge(lambda p: p.reset_charge_c)))
     lines += [(*PRINTED[key], printed(key)) for key in ("offset_gain", "noise_ktc_uv", "noise_ota_uv", "noise_uv")]
+    lines += [(*PRINTED[key], printed(key)) for key in ("az_delta_mv", "az_frame_error_mv", "az_residual_uv",
+                                                         "az_residual_fraction", "az_offset_gain")]
+    lines.append(("first-tap charge with az high, positive code", "fC", charge(lambda p: p.az_first_tap_charge_c["+"])))
+    lines.append(("first-tap charge with az high, negative code", "fC", charge(lambda p: p.az_first_tap_charge_c["-"])))
+    lines.append(("later-tap charge with az high, positive code", "fC", charge(lambda p: p.az_tap_charge_c["+"])))
+    lines.append(("later-tap charge with az high, negative code", "fC", charge(lambda p: p.az_tap_charge_c["-"])))
+    lines.append(("reset charge with az high", "fC", charge(lambda p: p.az_reset_charge_c)))
     body = [[quantity, unit, *[f"{read(corner):.4g}" for corner in corners]] for quantity, unit, read in lines]
     return list_table("Charge model of the integrator", ["quantity", "unit", *corners], body)
 
@@ -132,10 +144,18 @@ def mismatch_text(models, values):
     sigma, _, _ = values["ota_offset"][TYPICAL]
     measured, _, note = values["frame_mismatch"][TYPICAL]
     samples = f" ({note})" if note else ""
+    az_gain = models[TYPICAL][1]["az_offset_gain"]
+    measured_az, _, note_az = values["az_frame_mismatch"][TYPICAL]
+    samples_az = f" ({note_az})" if note_az else ""
     return [f"The model predicts a spread of the frame error of {offset_gain * sigma:.3g} mV at {TYPICAL}. "
             f"This is the offset gain of the model ({offset_gain:.4g}) times the OTA offset sigma of row "
             f"``ota_offset`` ({sigma:.4g} mV), and it is a prediction, not a simulation. "
-            f"The mismatch frames of row ``frame_mismatch`` give {measured:.4g} mV{samples}."]
+            f"The mismatch frames of row ``frame_mismatch`` give {measured:.4g} mV{samples}.",
+            "",
+            f"With az high the model predicts {az_gain * sigma:.3g} mV from the offset alone, its offset gain in "
+            f"the mode ({az_gain:.4g}) times the same offset sigma. The mismatch frames of row "
+            f"``az_frame_mismatch`` give {measured_az:.4g} mV{samples_az}, which also holds the capacitors', "
+            f"switches' and latch's own mismatch that the model leaves out."]
 
 
 def document(run, schematic_paths, model_corners):

@@ -84,6 +84,11 @@ def test_model_table_and_prediction(run):
     assert find(rows, "total noise at vint")[1:] == ["uVrms", "146.1"]
     # 3.1116 x 1.152 mV
     assert "spread of the frame error of 3.58 mV" in text and "give 2.228 mV" in text
+    assert find(rows, "offset gain with az high, vint over OTA offset")[2] == "0.0518"
+    assert find(rows, "later-tap charge with az high, positive code")[2] == "0.02314"
+    assert find(rows, "reset charge with az high")[2] == "0.05463"
+    # 0.0518 x 1.152 mV, and the az_frame_mismatch value of the case
+    assert "With az high the model predicts 0.0597 mV" in text and "give 0.1767 mV" in text
 
 
 def test_schematic_line_under_its_row(run, tmp_path):

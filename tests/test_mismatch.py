@@ -131,7 +131,8 @@ def test_table_gives_both_modes_side_by_side(tmp_path):
 
 def test_model_without_the_mode_fails(tmp_path):
     parameters = write_run(tmp_path / "run", [0.1, 0.2], [0.3, 0.4], -3.0)
-    shutil.copy(CASE, parameters)
+    without = {name: value for name, value in json.loads(CASE.read_text()).items() if not name.startswith("az_")}
+    parameters.write_text(json.dumps(without))
     with pytest.raises(ValueError, match="auto-zero"):
         mismatch.main([str(tmp_path / "run"), "--table", str(tmp_path / "t.md")])
 

@@ -212,7 +212,7 @@ The project needs `signoff`, the sign-off command of this workplace, besides ngs
     make model      # the model bench at the four corners, into build/model/
     make linearity  # every code against the input from the model, into doc/linearity.md and .png
     make datasheet  # the datasheet's plots and tables from the last signoff run
-    make mismatch   # the full-scale frame over 40 seeds at tt, into doc/mismatch.md
+    make mismatch   # the full-scale frame over 40 seeds at tt in both modes, into doc/mismatch.md
 
 `make frame CORNER=ss_n40C_1v62` runs another corner. `make signoff` builds the layout first, and every bench that holds korrmac_core simulates its extracted netlist; `make layout-png` redraws layout/korrmac_core.png. `make crossings` runs outside CI and takes about 20 minutes on three cores (`CROSSINGS_JOBS` sets the number of runs at once); its corners are those that crossings/korrmac_crossings.toml adds to signoff/korrmac.toml. `make sizing` regenerates the gm/ID tables and their plot, and `make stimulus` the frame stimulus in benches/stimulus/, which are generated files.
 
@@ -220,4 +220,4 @@ The project needs `signoff`, the sign-off command of this workplace, besides ngs
 
 The model (model/korrmac.py) takes its parameters from block simulations that its bench (model/bench.py, the `model` bench of signoff/korrmac.toml) makes at each corner, and is compared there with the reference frames on transistors. `make linearity` reads the parameter files of the last `make signoff` run, or of `make model` with `MODEL_RUN='build/model/*/spec/model'`, and takes under a minute. It runs outside CI, and its table and plot are generated files.
 
-`make mismatch` runs the offset bench and the fullscale bench over 40 seeds at tt_027C_1v80, the fullscale bench once with the extracted core and once with every block schematic, and the model bench at that corner, about 40 minutes on 8 cores. model/mismatch.py then writes every seed, the spreads and the model's prediction into doc/mismatch.md, a generated file (`make mismatch-table` rewrites it from the runs in build/mismatch).
+`make mismatch` runs the offset bench and the fullscale bench over 40 seeds at tt_027C_1v80, the fullscale bench once with the extracted core and once with every block schematic, the same frame in the auto-zero mode (fullscale_az) with the extracted core, the az loop's residual offset (azoffset) over the same seeds, and the model bench at that corner. model/mismatch.py then writes every seed, the spreads of both modes and the model's predictions into doc/mismatch.md, a generated file (`make mismatch-table` rewrites it from the runs in build/mismatch).

@@ -183,21 +183,23 @@ Accumulation error
 .. image:: linearity.png
    :alt: frame error against input for every code at the four corners, from the model
 
-The error of a frame in which one code is repeated on all eight taps, for every code from -7 to 7 and inputs from vcm - 0.2 V to vcm + 0.2 V, is shown above. The curves come from the model with the parameters of the run above (``make linearity``), and doc/linearity.md lists the largest error at each corner. The largest error is +0.32 mV at tt_027C_1v80, -0.39 mV at ss_n40C_1v62, -0.25 mV at ss_125C_1v62 and +0.63 mV at ff_125C_1v98, each at code -7, and no point of the 1215 at each corner comes near the 6 mV of the accumulation error row. These are the model's figures. On transistors the reference frames end at most 0.35, 0.39, 0.28 and 0.74 mV from their ideal (rows accumulation_error and accumulation_error_nominal), and the model differs from the transistors by at most 0.11 mV at any restart or tap (row model_agreement, at ff_125C_1v98).
+The error of a frame in which one code is repeated on all eight taps, for every code from -7 to 7 and inputs from vcm - 0.2 V to vcm + 0.2 V, is shown above. The curves come from the model with the parameters of the run above (``make linearity``), and doc/linearity.md lists the largest error at each corner. The largest error is +0.32 mV at tt_027C_1v80, -0.39 mV at ss_n40C_1v62, -0.25 mV at ss_125C_1v62 and +0.63 mV at ff_125C_1v98, each at code -7, and no point of the 1215 at each corner comes near the 6 mV of the accumulation error row. These are the model's figures with az low. On transistors the reference frames end at most 0.32, 0.45, 0.34 and 0.72 mV from their ideal with az low (rows accumulation_error and accumulation_error_nominal) and 0.31, 0.22, 0.43 and 0.41 mV with az high (row az_accumulation_error_nominal), and the model differs from the transistors by at most 0.098 mV with az low (row model_agreement, at ff_125C_1v98) and 0.154 mV with az high (``model.az_delta_mv``).
 
-What is left of the nominal error is the fixed charge of the reset and of the first tap after it (0.33 to 1.20 fC, whatever the sign of the code), the finite gain of the OTA (a term of -0.14 to -0.19 mV at full scale) and a few hundredths of a fC at every later tap. The switch from the top plate to the summing node has a dummy on both sides, so its channel charge no longer reaches Cf, and a frame whose code changes from tap to tap ends within 0.02 mV of the same taps grouped at ff_125C_1v98 (row code_change).
+What is left of the nominal error with az low is the fixed charge of the reset and of the first tap after it (0.35 to 1.31 fC, whatever the sign of the code), the finite gain of the OTA (a term of -0.16 to -0.22 mV at full scale) and a few hundredths of a fC at every later tap. With az high the frames restart near vcm, because the park is open when the summing node is released, while with az low the OTA's current into the park during the release raises the restart by some 0.3 to 0.4 mV. The mode therefore moves each reference frame's error by up to 0.36 mV (``model.az_error_shift_mv``), lowering the accumulation error at three corners and raising it by 0.09 mV at ss_125C_1v62 (row az_accumulation_error, doc/notes/mode-reset-park-share.md). The switch from the top plate to the summing node has a dummy on both sides, so its channel charge no longer reaches Cf, and a frame whose code changes from tap to tap ends within 0.021 mV of the same taps grouped at ff_125C_1v98 (row code_change).
 
 Error with mismatch
 ~~~~~~~~~~~~~~~~~~~
 
-The OTA offset is untrimmed. It reaches vint once through the reset, 7/28 of it through each of the eight taps, and once more through the park. During the reset the OTA runs open loop into the park, its current flows out through the source impedance of vcm, and the cfo tie stores that drop on Cf. vint therefore moves by ``model.offset_gain`` times the offset, 3.44 at tt_027C_1v80 behind the benches' 1 kOhm, of which 0.32 is the park's term. Behind the 2.2 kOhm that the ports allow, the gain is about 3.8.
+The OTA offset is untrimmed with az low. It reaches vint once through the reset, 7/28 of it through each of the eight taps, and once more through the park. During the reset the OTA runs open loop into the park, its current flows out through the source impedance of vcm, and the cfo tie stores that drop on Cf. vint therefore moves by ``model.offset_gain`` times the offset, 3.44 at tt_027C_1v80 behind the benches' 1 kOhm, of which 0.32 is the park's term.
 
-``make mismatch`` runs the full-scale +0.4 V frame over 40 seeds at tt_027C_1v80 and records every seed in doc/mismatch.md. The spread of its error is 4.06 mV sigma with the extracted core and 3.98 mV with every block schematic. The model predicts 3.96 mV, its offset gain times the 1.152 mV offset sigma of the same 40 seeds (row ota_offset), 2.4 % under the extracted figure. On the schematic, where a seed carries the same offset as in the offset bench, the frame error follows the offset with a slope of 3.45 and an rms residual of 0.11 mV, which is what the capacitors, switches and latch add. Row frame_mismatch repeats the frame over 16 seeds in CI and gave 3.85 mV. Around its own nominal error of -0.02 mV the model predicts that 13 % of parts miss the 6 mV of the accumulation error at tt, and 7 of the 40 extracted seeds (17.5 %) did. Neither spread meets the stretch limit of 2 mV, which gates nothing. The latch offset (2.5 mV sigma, row latch_offset) adds to the decision and not to vint, and is left out.
+With az high the loop cancels the offset in slot R and leaves the share ``model.az_residual_fraction`` of it, 2.0, 1.1, 5.7 and 2.2 % at the four corners. That share is what the loop's settling leaves in the 440 ns of p2e, and its time constant is about 150 ns at ss_125C_1v62, where the auxiliary pair's gm is lowest (row az_settle). The park is open when the summing node is released, so the park's term is gone, and the offset gain of the mode (``model.az_offset_gain``) is 0.064 at tt_027C_1v80. The loop's own residual without mismatch is at most 0.004 mV at every corner (row az_offset_mean), and its spread over 40 seeds on the OTA alone is 1.9 uV (row az_offset).
+
+``make mismatch`` runs the full-scale +0.4 V frame over 40 seeds at tt_027C_1v80 in both modes and records every seed in doc/mismatch.md. With the extracted core the spread of its error is 4.84 mV sigma with az low and 0.129 mV with az high. The model predicts 4.30 mV and 0.080 mV, its offset gains times the 1.251 mV offset sigma of the same seeds (row ota_offset), and leaves out the capacitors', switches' and latch's own mismatch, which sets most of the spread with az high. With az low about 16 % of parts miss the 6 mV of the accumulation error at tt (8 of the 40 seeds did). With az high no seed ends more than 0.59 mV from its ideal. In CI, rows frame_mismatch and az_frame_mismatch repeat the frame over 16 seeds in each mode. The latch offset (2.5 mV sigma, row latch_offset) adds to the decision and not to vint, and is left out.
 
 Noise
 ~~~~~
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise at vint is an estimate and not a simulation of the clocked circuit. The model adds the kT/C of the top plate, released twice a tap, and of the reset, to the OTA's noise. The OTA part comes from a .noise analysis of the transfer phase in closed loop (Cf and the top plate around the extracted core, 1 kHz to 1 GHz), whose output noise is kept on the top plate at every release and carried by vint at the last sample. The estimate at vint after a frame is 146 uVrms at tt_027C_1v80, 116 at ss_n40C_1v62, 159 at ss_125C_1v62 and 186 at ff_125C_1v98, of which 71 to 108 uVrms are kT/C and 92 to 151 uVrms the OTA's. At the latch this is well under a tenth of its offset sigma. The OTA's own input-referred noise from 1 kHz to 1 MHz is 26 uVrms at tt on the schematic (row ota_noise_stretch).
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise at vint is an estimate and not a simulation of the clocked circuit. The model adds the kT/C of the top plate, released twice a tap, and of the reset, to the OTA's noise. The OTA part comes from a .noise analysis of the transfer phase in closed loop (Cf and the top plate around the extracted core, 1 kHz to 1 GHz), whose output noise is kept on the top plate at every release and carried by vint at the last sample. The estimate at vint after a frame with az low is 149 uVrms at tt_027C_1v80, 118 at ss_n40C_1v62, 162 at ss_125C_1v62 and 190 at ff_125C_1v98, of which 71 to 108 uVrms are kT/C and 94 to 156 uVrms the OTA's. The auto-zero mode samples the OTA's noise in slot R as part of the stored offset, which this estimate does not count. At the latch this is well under a tenth of its offset sigma. The OTA's own input-referred noise from 1 kHz to 1 MHz is 26.7 uVrms at tt on the schematic (row ota_noise_stretch), of which the auxiliary pair, its tail and the tie add 1.6 % (row az_noise_added).
 
 OTA
 ~~~
@@ -205,7 +207,7 @@ OTA
 .. image:: ota_bode.png
    :alt: open-loop gain and phase of the extracted core at the four corners
 
-The open-loop gain and phase of the OTA with its bias and the 4.0 pF load, from its extracted layout, with a 70 fF load for the pin and the latch. The gain at 1 Hz is 74.92, 75.64, 73.75 and 73.33 dB at tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_125C_1v98, the unity-gain frequency 11.7, 12.4, 8.7 and 11.6 MHz, and the open-loop phase margin with this load 72.4, 73.0, 74.4 and 70.1 degrees. In the integrator's own loop, with the array around the extracted core, the phase margin is 73.2, 70.5, 74.4 and 72.1 degrees (row integrator_pm). The notch near 70 MHz lies a decade beyond the unity-gain frequency at every corner.
+The open-loop gain and phase of the OTA with its bias and the 4.0 pF load, from its extracted layout, with a 70 fF load for the pin and the latch. The gain at 1 Hz is 74.18, 74.76, 73.02 and 72.77 dB at tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_125C_1v98, the unity-gain frequency 11.8, 12.4, 8.7 and 11.6 MHz, and the open-loop phase margin with this load 73.1, 73.6, 75.0 and 71.0 degrees. In the integrator's own loop, with the array around the extracted core, the phase margin is 73.9, 71.0, 75.0 and 72.9 degrees (row integrator_pm). The auto-zero loop, from vint through the az switch and the auxiliary pair, crosses unity gain near 1 MHz with 75.6 to 86.9 degrees of margin (row az_pm). The notch near 70 MHz lies a decade beyond the unity-gain frequency at every corner.
 
 A frame
 ~~~~~~~
@@ -213,12 +215,12 @@ A frame
 .. image:: frame.png
    :alt: vint and wake over the three reference frames at tt_027C_1v80
 
-The three reference frames at tt_027C_1v80 with the extracted core: +0.4 V from code +7 at vin = 1.0 V, -0.4 V from code -7 at vin = 1.0 V, and +0.4 V from code -7 at vin = 0.6 V, against vth = 1.0 V. vint restarts at vcm in slot 0 of each frame, and wake follows the decision of each frame at the start of the next. The +0.4 V frame ends 0.006 mV below its ideal and the -0.4 V frame 0.35 mV above, and wake is decided correctly in each of the three frames.
+The three reference frames at tt_027C_1v80 with the extracted core: +0.4 V from code +7 at vin = 1.0 V, -0.4 V from code -7 at vin = 1.0 V, and +0.4 V from code -7 at vin = 0.6 V, against vth = 1.0 V. vint restarts at vcm in slot 0 of each frame, and wake follows the decision of each frame at the start of the next. The +0.4 V frame ends 0.066 mV below its ideal and the -0.4 V frame 0.32 mV above, and wake is decided correctly in each of the three frames.
 
 Supply current and area
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The cell draws 99.98 uA from vdd at tt_027C_1v80, averaged over the reference frames with the extracted core (row supply_current, at most 300 uA). In the ota_ac bench of the same run the core alone draws 99.4 uA. The drawn core (the OTA, its bias and its 4.0 pF load) is 104.5 um by 128.0 um, 13372 um², from its layout in the same CI run. The array, latch, drivers and logic are not drawn, so the area of the whole cell is not known.
+The cell draws 103.9 uA from vdd at tt_027C_1v80, averaged over the reference frames with the extracted core and az low (row supply_current, at most 300 uA), of which 3.9 uA is the auxiliary pair's tail (row az_current_added). In the ota_ac bench of the same run the core alone draws 103.4 uA. With az high the full-scale frame draws 104.0 uA at tt_027C_1v80 (one `signoff sim` run of the fullscale_az bench without mismatch, extracted core), and a frame lasts nine slots instead of eight. The drawn core (the OTA with its auxiliary pair, its bias, its 4.0 pF load, Caz and the az switch) is 114.6 um by 128.0 um, 14676 um², from its layout in the same CI run. The array, latch, drivers and logic are not drawn, so the area of the whole cell is not known.
 
 Logic
 -----
@@ -231,9 +233,10 @@ The control logic is synthesisable SystemVerilog (rtl/korrmac_ctrl.sv). In the c
 Limits of what was simulated
 ----------------------------
 
-- The OTA and latch offsets are untrimmed. The spread of the frame error is measured at tt only, over 16 seeds in CI and 40 seeds in ``make mismatch``.
+- The OTA and latch offsets are untrimmed with az low, and the OTA's offset is stored in every frame with az high. The spread of the frame error is measured at tt only, in both modes, over 16 seeds in CI and 40 seeds in ``make mismatch``.
 - The noise is an estimate from .noise and kT/C, as described above. No transient noise was simulated.
-- Only korrmac_core (the OTA, its bias and its load) is drawn and extracted. The weight array, the latch, the drivers and the logic are schematics, with estimated wire loads on the array and latch. The logic runs at zero delay in the cell's simulations, and its routed delays were not put back into them.
+- Only korrmac_core (the OTA with its auxiliary pair, its bias, its load, Caz and the az switch) is drawn and extracted. The weight array, the latch, the drivers and the logic are schematics, with estimated wire loads on the array and latch. The logic runs at zero delay in the cell's simulations, and its routed delays were not put back into them.
 - The rows of the whole cell run the extracted core with the other blocks schematic. The lines marked schematic repeat them with every block schematic.
 - The error against code and input for every code is from the model. On transistors only the reference frames, the code-change frames at ff_125C_1v98, the eight pattern frames at tt and one full-scale frame over 16 seeds (40 outside CI) were simulated.
-- Crossings were run on the rows' shortest benches, not on the whole-cell frames at every crossing.
+- Crossings were run on the rows' shortest benches, not on the whole-cell frames at every crossing. The mode's reference frames, its settling and its mismatch frames were run at the sign-off corners only.
+- With az high the reference frames run in the model bench at every corner, the settling of the loop in the second reference frame at ss_125C_1v62 and ff_125C_1v98 on two mismatch seeds, and the full-scale frame over mismatch seeds at tt. The pattern set, the code-change frames and the start-up were run with az low only, and no row shows the loop settling while rst_n is low.

@@ -207,7 +207,7 @@ capacitance extraction and the ``ota_ac`` deck on the extracted netlist.
 ``signoff extract signoff/korrmac_core.toml korrmac_core`` runs the match
 alone and writes ``build/extracted/korrmac_core.spice``.
 
-.. list-table:: ``signoff run signoff/korrmac_core.toml`` in the CI run of commit 4779042, extracted netlist
+.. list-table:: ``signoff run signoff/korrmac_core.toml`` in the CI run named in the README, extracted netlist
    :header-rows: 1
 
    * - item
@@ -216,14 +216,14 @@ alone and writes ``build/extracted/korrmac_core.spice``.
      - ss_125C_1v62
      - ff_125C_1v98
    * - OTA dc gain, dB (at least 66)
-     - 74.92
-     - 75.64
-     - 73.75
-     - 73.33
+     - 74.18
+     - 74.76
+     - 73.02
+     - 72.77
 
 The same run gives no DRC violation in either deck, an LVS match (netgen:
-"Circuits match uniquely", 29 devices after parallel devices are merged, 18
-nets), ``korrmac_core.area_um2`` = 13372 and ``korrmac_core.wiring_fF`` = 1079.
+"Circuits match uniquely", 42 devices after parallel devices are merged, 25
+nets), ``korrmac_core.area_um2`` = 14676 and ``korrmac_core.wiring_fF`` = 1182.
 
 The extracted wiring is larger than the estimate that the schematic carried
 before the core was drawn. The sums below add every capacitor of the net in

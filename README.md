@@ -119,7 +119,7 @@ The model (model/korrmac.py) agrees with the transistors within 0.031, 0.014, 0.
 
 ![korrmac_core layout](layout/korrmac_core.png)
 
-korrmac_core (the OTA, its bias and the 4.0 pF load) is drawn by layout/korrmac_core.py in gdstk from the kit's Magic device generators. It is 104.5 um by 128.0 um, 13372 um² (`korrmac_core.area_um2` of the CI run above). The input pair is a common-centroid array (ABBA over BAAB) with dummies at its ends, in its own well. The output mirror is interdigitated, the folding sinks share one centroid, the nmos and pmos regions sit in their own guard rings, and the load is a 4 by 10 array of the 100 fF unit of the weight array. DRC is clean in the kit's KLayout deck and Magic's full rules, and netgen matches the layout to the schematic. The floorplan and the wiring are described in doc/layout.rst.
+korrmac_core (the OTA with its auxiliary pair, its bias, the 4.0 pF load, Caz and the az switch) is drawn by layout/korrmac_core.py in gdstk from the kit's Magic device generators. It is 114.6 um by 128.0 um, 14676 um² (`korrmac_core.area_um2` of the CI run above). The input pair is a common-centroid array (ABBA over BAAB) with dummies at its ends, in its own well. The output mirror is interdigitated, the folding sinks share one centroid, the nmos and pmos regions sit in their own guard rings, and the load is a 4 by 10 array of the 100 fF unit of the weight array. The auxiliary pair sits in a ring of its own as a symmetric row with end dummies, beside the az switch, its dummy and the tie, and Caz is a fifth column of ten units beside the load. The storage node is kept off the switch's vint side and the mirror nodes, so it follows vint by about 1e-4 (doc/notes/azs-coupling.md). DRC is clean in the kit's KLayout deck and Magic's full rules, and netgen matches the layout to the schematic. The floorplan and the wiring are described in doc/layout.rst.
 
 ## Ports
 

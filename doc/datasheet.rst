@@ -20,7 +20,7 @@ Between frames Cf is reset. The summing node is tied to vss through cfs, cfo is 
 
 .. code-block:: text
 
-                 p1 p1e p2 p2e  rst_n  sgn mag[2:0]
+                 p1 p1e p2 p2e rst_n az sgn mag[2:0]
                         |         |       |
                   +-----v---------v-------v-----+      +----------------+
                   | korrmac_ctrl (SystemVerilog)|----->| korrmac_drive  |

@@ -11,7 +11,7 @@ so a full-scale input of ±0.2 V with code ±7 on every tap gives vcm ± 0.4 V.
 ## Block diagram
 
 ```
-              p1 p1e p2 p2e  rst_n  sgn mag[2:0]
+              p1 p1e p2 p2e rst_n az sgn mag[2:0]
                      |         |       |
                +-----v---------v-------v-----+      +----------------+
                | korrmac_ctrl (SystemVerilog)|----->| korrmac_drive  |

@@ -62,10 +62,18 @@ def netlist_text(row, netlists, with_core):
     return "extracted core, other blocks schematic"
 
 
+def margin(row, value):
+    """Distance of a value inside its row's limits, negative outside."""
+    return min(value - row.get("min", -float("inf")), row.get("max", float("inf")) - value)
+
+
 def read_values(path):
     """{row: {corner: (value, netlist, note)}} from one values.csv. The note holds the samples
-    and any bench parameter that the row sets, such as a source impedance."""
+    and any bench parameter that the row sets, such as a source impedance. A row that holds
+    every mismatch sample on its own line keeps the sample nearest its limit."""
+    limits = {row["name"]: row for row in configuration(CONFIG)["rows"]}
     values = {}
+    counts = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
@@ -73,8 +81,18 @@ def read_values(path):
         for line in reader:
             place, _, samples = line["where"].partition(", ")
             corner, *settings = place.split()
+            value = float(line["value"])
+            if len(settings) == 2 and settings[0] == "sample":
+                counts[line["row"], corner] = counts.get((line["row"], corner), 0) + 1
+                count = counts[line["row"], corner]
+                kept = values.get(line["row"], {}).get(corner)
+                row = limits.get(line["row"], {})
+                if kept is not None and margin(row, kept[0]) <= margin(row, value):
+                    value = kept[0]
+                values.setdefault(line["row"], {})[corner] = (value, line["netlist"], f"worst of {count} samples")
+                continue
             note = ", ".join(settings + ([samples] if samples else []))
-            values.setdefault(line["row"], {})[corner] = (float(line["value"]), line["netlist"], note)
+            values.setdefault(line["row"], {})[corner] = (value, line["netlist"], note)
     return values
 
 

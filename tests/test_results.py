@@ -35,6 +35,18 @@ def test_lower_limit_and_sample_note(tmp_path):
     assert "sigma of 40 samples" in offset and offset.rstrip().endswith("| met |")
 
 
+def test_each_sample_row_keeps_its_worst_sample_in_both_orders(tmp_path):
+    for order in ([6.4, 5.2], [5.2, 6.4]):
+        values = results.read_values(write_values(tmp_path / "values.csv", [
+            f"az_settle,ss_125C_1v62 sample {k},{v},%,schematic" for k, v in enumerate(order, 1)]))
+        text = results.table([row("az_settle")], values, {}, CORNERS)
+        assert "| 6.4 |" in text and "| 5.2 |" not in text and "worst of 2 samples" in text
+    # a lower limit keeps the smallest sample
+    values = results.read_values(write_values(tmp_path / "values.csv", [
+        f"az_pm,tt_027C_1v80 sample {k},{v},deg,schematic" for k, v in enumerate([80, 61, 75], 1)]))
+    assert "| 61 |" in results.table([row("az_pm")], values, {}, CORNERS)
+
+
 def test_row_without_values_is_not_run(tmp_path):
     values = results.read_values(write_values(tmp_path / "values.csv", []))
     assert "not run at tt_027C_1v80" in results.table([row("supply_current")], values, {}, CORNERS)

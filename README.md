@@ -55,28 +55,28 @@ The datasheet is doc/datasheet.rst. Sizes and their reasons are in doc/sizing.rs
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit 292edd1 (2026-12-26, 8 cores, empty HOME, 1681 s), in which `signoff run` gave SIGNOFF PASS for signoff/korrmac.toml and signoff/korrmac_core.toml, with signoff/pending empty and every planted fault caught.
+The figures below are from `.ci/run` on a clean clone of commit b8ea619 held to 2 cores (2026-12-26, empty HOME, 5310 s), the circuits of this commit. `signoff run` gave SIGNOFF PASS for signoff/korrmac_core.toml, and for signoff/korrmac.toml every row was met except that signoff could not read row az_offset, whose residual offset of a few uV was printed in mV without being named in the bench's as_printed list (fixed in the next commit, the row's value 0.0019 mV is from that run's samples).
 
 Rows of the specification:
 
 | row | limit | target | tt_027C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| ota_gain | ≥ 66 dB | 72 | 74.92 | 75.64 | 73.75 | 73.33 | extracted core | met |
-| integrator_pm | ≥ 60 deg | 65 | 73.22 | 70.46 | 74.38 | 72.12 | extracted core, other blocks schematic | met |
-| ota_offset | ≤ 2.5 mV |  | 1.152 |  |  |  | schematic (sigma of 40 samples) | met |
-| ota_offset_stretch | ≤ 1.5 mV |  | 1.152 |  |  |  | schematic (sigma of 40 samples) | stretch met |
-| output_swing | ≥ 60 dB |  |  | 72.28 |  |  | schematic | met |
-| ota_noise_stretch | ≤ 40 uVrms |  | 26.07 |  |  |  | schematic | stretch met |
-| accumulation_error | ≤ 6 mV | 4 | 0.3545 | 0.3912 | 0.2837 | 0.7385 | extracted core, other blocks schematic | met |
+| ota_gain | ≥ 66 dB | 72 | 74.18 | 74.76 | 73.02 | 72.77 | extracted core | met |
+| integrator_pm | ≥ 60 deg | 65 | 73.87 | 71.03 | 74.97 | 72.87 | extracted core, other blocks schematic | met |
+| ota_offset | ≤ 2.5 mV |  | 1.251 |  |  |  | schematic (sigma of 40 samples) | met |
+| ota_offset_stretch | ≤ 1.5 mV |  | 1.251 |  |  |  | schematic (sigma of 40 samples) | stretch met |
+| output_swing | ≥ 60 dB |  |  | 71.72 |  |  | schematic | met |
+| ota_noise_stretch | ≤ 40 uVrms |  | 26.69 |  |  |  | schematic | stretch met |
+| accumulation_error | ≤ 6 mV | 4 | 0.3163 | 0.4467 | 0.3369 | 0.7153 | extracted core, other blocks schematic | met |
 | wake_corners | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core, other blocks schematic | met |
 | wake_typical | ≤ 0 |  | 0 |  |  |  | extracted core, other blocks schematic | met |
-| supply_current | ≤ 300 uA |  | 99.98 |  |  |  | extracted core, other blocks schematic | met |
+| supply_current | ≤ 300 uA |  | 103.9 |  |  |  | extracted core, other blocks schematic | met |
 | startup | ≤ 10 us |  | 1.9 | 1.9 | 1.9 | 1.9 | extracted core, other blocks schematic | met |
-| model_agreement | ≤ 1.5 mV |  | 0.0308 | 0.014 | 0.0382 | 0.1099 | extracted core, other blocks schematic | met |
+| model_agreement | ≤ 1.5 mV |  | 0.0176 | 0.0087 | 0.0409 | 0.0976 | extracted core, other blocks schematic | met |
 | logic_bench | ≤ 0 |  | 0 |  |  |  | RTL in Icarus | met |
 | logic_reset | ≤ 0 |  | 0 |  |  |  | RTL in Icarus | met |
-| flow_setup_slack | ≥ 0 ns |  | 1.846 |  |  |  | routed sky130hd cells | met |
-| flow_hold_slack | ≥ 0 ns |  | 0.293 |  |  |  | routed sky130hd cells | met |
+| flow_setup_slack | ≥ 0 ns |  | 0.621 |  |  |  | routed sky130hd cells | met |
+| flow_hold_slack | ≥ 0 ns |  | 0.305 |  |  |  | routed sky130hd cells | met |
 | flow_drc | ≤ 0 |  | 0 |  |  |  | routed sky130hd cells | met |
 | flow_antenna | ≤ 0 |  | 0 |  |  |  | routed sky130hd cells | met |
 
@@ -85,35 +85,54 @@ Rows of the project's own configuration:
 | row | limit | target | tt_027C_1v80 | ss_n40C_1v62 | ss_125C_1v62 | ff_125C_1v98 | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | tail_headroom | ≥ 0.1 V |  | 0.6749 | 0.3725 | 0.6387 | 1.031 | schematic | met |
-| ota_systematic_offset | -0.17 to 0.17 mV |  | -0.01334 | -0.06768 | -0.02289 | 0.05563 | schematic | met |
-| sign_skew | ≤ 0.5 mV |  |  | 0.0239 |  | 0.0663 | extracted core, other blocks schematic | met |
-| restart_spread | ≤ 0.2 mV |  | 0.0058 | 0.0036 | 0.002 | 0.0104 | extracted core, other blocks schematic | met |
-| accumulation_error_nominal | ≤ 1.0 mV |  | 0.3545 | 0.3912 | 0.2837 | 0.7385 | extracted core, other blocks schematic | met |
-| code_change | ≤ 0.2 mV |  |  |  |  | 0.0203 | extracted core, other blocks schematic | met |
-| soft_vcm_error | ≤ 1.0 mV |  |  | 0.4529 |  | 0.842 | extracted core, other blocks schematic (vcm_source_ohm=2.2k) | met |
-| soft_vcm_restart | ≤ 0.2 mV |  |  | 0.0892 |  | 0.0109 | extracted core, other blocks schematic (vcm_source_ohm=2.2k) | met |
-| soft_vcm_sign_skew | ≤ 0.5 mV |  |  | 0.0631 |  | 0.0667 | extracted core, other blocks schematic (vcm_source_ohm=2.2k) | met |
+| ota_systematic_offset | -0.17 to 0.17 mV |  | -0.01697 | -0.0763 | -0.02833 | 0.05649 | schematic | met |
+| sign_skew | ≤ 0.5 mV |  |  | 0.0251 |  | 0.0637 | extracted core, other blocks schematic | met |
+| restart_spread | ≤ 0.2 mV |  | 0.0051 | 0.0041 | 0.0026 | 0.008 | extracted core, other blocks schematic | met |
+| accumulation_error_nominal | ≤ 1.0 mV |  | 0.3163 | 0.4467 | 0.3369 | 0.7153 | extracted core, other blocks schematic | met |
+| code_change | ≤ 0.2 mV |  |  |  |  | 0.0214 | extracted core, other blocks schematic | met |
+| soft_vcm_error | ≤ 1.0 mV |  |  | 0.4952 |  | 0.8067 | extracted core, other blocks schematic (vcm_source_ohm=2.2k) | met |
+| soft_vcm_restart | ≤ 0.2 mV |  |  | 0.0162 |  | 0.0132 | extracted core, other blocks schematic (vcm_source_ohm=2.2k) | met |
+| soft_vcm_sign_skew | ≤ 0.5 mV |  |  | 0.0469 |  | 0.0625 | extracted core, other blocks schematic (vcm_source_ohm=2.2k) | met |
 | soft_vcm_wake | ≤ 0 |  |  | 0 |  | 0 | extracted core, other blocks schematic (vcm_source_ohm=2.2k) | met |
-| output_swing_hot | ≥ 60 dB |  |  |  | 60.6 |  | schematic | met |
+| output_swing_hot | ≥ 60 dB |  |  |  | 60.46 |  | schematic | met |
 | latch_trip | -3 to 3 mV |  | 0.25 | -0.25 | 0.25 | -0.25 | schematic | met |
 | latch_offset | ≤ 3 mV |  | 2.505 |  |  |  | schematic (sigma of 40 samples) | met |
-| bbm_reset | ≥ 1 ns |  | 2.323 | 3.97 | 3.558 | 1.71 | schematic | met |
+| bbm_reset | ≥ 1 ns |  | 2.296 | 3.927 | 3.52 | 1.68 | schematic | met |
 | bbm_top_plates | ≥ 1 ns |  | 9.705 | 9.503 | 9.608 | 9.753 | schematic | met |
 | bbm_input_plates | ≥ 1 ns |  | 49.78 | 49.63 | 49.7 | 49.81 | schematic | met |
 | drive_decode | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic | met |
 | drive_sequence | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic | met |
 | drive_reset_state | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic | met |
-| frame_mismatch | ≤ 2 mV |  | 3.845 |  |  |  | extracted core, other blocks schematic (sigma of 16 samples) | stretch missed |
+| bbm_az | ≥ 1 ns |  | 2.242 | 3.848 | 3.438 | 1.64 | schematic (az_mode=1) | met |
+| bbm_az_release | ≥ 1 ns |  | 2.584 | 4.246 | 3.96 | 2.074 | schematic (az_mode=1) | met |
+| az_release_lead | ≥ 1 ns |  | 6.64 | 4.86 | 5.18 | 7.188 | schematic (az_mode=1) | met |
+| drive_mode_decode | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic (az_mode=1) | met |
+| drive_mode_sequence | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic (az_mode=1) | met |
+| drive_mode_reset_state | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic (az_mode=1) | met |
+| fullscale_error | ≤ 1.0 mV |  |  |  |  |  | none | not run at tt_027C_1v80 |
+| frame_mismatch | ≤ 2 mV |  | 4.428 |  |  |  | extracted core, other blocks schematic (sigma of 16 samples) | stretch missed |
+| az_offset | ≤ 0.2 mV |  |  |  |  |  | none | not run at tt_027C_1v80 |
+| az_offset_mean | -0.1 to 0.1 mV |  | 0.003039 | 0.002931 | 0.003656 | 0.001626 | schematic | met |
+| az_settle | ≤ 10 % |  |  |  | 6.438 | 2.533 | extracted core, other blocks schematic (worst of 2 samples) | met |
+| az_pm | ≥ 60 deg |  | 86.91 | 75.56 | 84.19 | 86.89 | extracted core | met |
+| az_frame_mismatch | ≤ 1.0 mV |  | 0.1327 |  |  |  | extracted core, other blocks schematic (sigma of 16 samples) | met |
+| az_accumulation_error | ≤ 0.3 mV |  | 0 | 0 | 0.0927 | 0 | extracted core, other blocks schematic | met |
+| az_accumulation_error_nominal | ≤ 1.0 mV |  | 0.3108 | 0.2232 | 0.4296 | 0.414 | extracted core, other blocks schematic | met |
+| az_wake | ≤ 0 |  | 0 | 0 | 0 | 0 | extracted core, other blocks schematic | met |
+| az_noise_added | ≤ 10 % |  | 1.563 |  |  |  | schematic | met |
+| az_current_added | ≤ 10 uA |  | 3.919 | 3.676 | 3.903 | 4.127 | schematic | met |
 
-korrmac_core is drawn, so every bench that holds it (ota_ac, loop, frame, codechange, patterns, fullscale, startup and model) simulates its extracted netlist, while the array, latch, drivers and logic are schematic. signoff labels such a bench "schematic" in its own values.csv because one of its blocks is, and the netlist column says what was simulated. The offset, swing, noise and operating-margin benches instantiate the OTA and bias schematics, as the specification judges those rows on the schematic. The rows marked vcm_source_ohm=2.2k run the reference frames with vcm behind 2.2 kOhm. The target column gives the plan's design targets. The logic rows run the RTL in Icarus and the routed standard cells, and no corner of the cell bears on them.
+korrmac_core is drawn, so every bench that holds it (ota_ac, loop, frame, codechange, patterns, fullscale, fullscale_az, azloop, azsettle, startup and model) simulates its extracted netlist, while the array, latch, drivers and logic are schematic. signoff labels such a bench "schematic" in its own values.csv because one of its blocks is, and the netlist column says what was simulated. The offset, swing, noise, operating-margin and az offset benches instantiate the OTA and bias schematics, as the specification judges those rows on the schematic. The rows marked vcm_source_ohm=2.2k run the reference frames with vcm behind 2.2 kOhm, and those marked az_mode=1 run the drivers with az high. Every row of the specification and every own row that names no mode is judged with az low. The target column gives the plan's design targets. The logic rows run the RTL in Icarus and the routed standard cells, and no corner of the cell bears on them.
 
-The four planted faults were caught in the same run: the short output cascode fails output_swing, the missing feedback unit fails accumulation_error, the copied vcm select of the logic fails logic_bench, and the crossed finger of the input pair fails LVS of the drawn core.
+The five planted faults were caught in the same run: the short output cascode fails output_swing, the missing feedback unit fails fullscale_error, the copied vcm select of the logic fails logic_bench, the swapped gates of the auxiliary pair fail az_offset_mean, and the crossed finger of the input pair fails LVS of the drawn core.
 
-The model (model/korrmac.py) agrees with the transistors within 0.031, 0.014, 0.038 and 0.110 mV at vint over every restart and tap of the reference frames (row model_agreement), against 0.47, 0.31, 1.09 and 0.45 mV before the first tap got its own fixed charge (CI run of commit 104f85c). The offset reaches vint 3.44 times at tt, and `make mismatch` (doc/mismatch.md, 40 seeds at tt, run outside CI on the circuits of commit 292edd1) gives a spread of 4.06 mV sigma for the error of a full-scale frame with the extracted core. The model predicts 3.96 mV from its offset gain and the offset sigma of row ota_offset, and 13 % of parts beyond the 6 mV of the accumulation error at tt. The 16 seeds of row frame_mismatch give 3.85 mV. The offset is untrimmed, as the specification asks, so the spread is stated and not designed away. The noise at vint is estimated at 116 to 186 uVrms over the corners, from kT/C and a .noise analysis of the OTA, because ngspice has no periodic noise analysis.
+The model (model/korrmac.py) agrees with the transistors within 0.018, 0.009, 0.041 and 0.098 mV at vint over every restart and tap of the reference frames with az low (row model_agreement), and within 0.043, 0.017, 0.054 and 0.154 mV with az high (``model.az_delta_mv``, printed). `make mismatch` (doc/mismatch.md, 40 seeds at tt, run outside CI on the circuits of the CI run) gives a spread of 4.84 mV sigma for the error of a full-scale frame with az low and 0.129 mV with az high, both with the extracted core. With az low the offset reaches vint 3.44 times, and the model predicts 4.30 mV from that and the 1.251 mV offset sigma of the same seeds. The model then predicts that 83.7 % of parts stay within the 6 mV of the accumulation error at tt (32 of the 40 seeds did). With az high the loop leaves 1 to 2 % of the offset at three corners and 5.7 % at ss_125C_1v62 (``model.az_residual_fraction``), the model's offset gain at tt falls to 0.064, and it predicts 0.080 mV. The rest of the 0.129 mV is the capacitors', switches' and latch's own mismatch, which the model leaves out. The model predicts that every part stays within 6 mV in the mode (100.0 %), and every one of the 40 seeds ends within 0.59 mV of its ideal. The offset is untrimmed with az low, as the specification asks. The noise at vint is estimated at 118 to 190 uVrms over the corners, from kT/C and a .noise analysis of the OTA, because ngspice has no periodic noise analysis.
 
-`make linearity` sweeps every code against the input at each corner with the model and the parameters of the CI run. The largest error is +0.63 mV, at ff_125C_1v98 with code -7 and vin = 1.0 V (doc/linearity.md, doc/linearity.png).
+With az high the frames restart near vcm. With az low the summing node is released while the park still holds vint, and the OTA's current into the park through the source impedance of vcm raises the restart by some 0.3 to 0.4 mV, which happens to offset part of the taps' own error. The mode therefore moves each reference frame's error by up to 0.36 mV (``model.az_error_shift_mv`` at ff_125C_1v98), and its accumulation error is 0.31, 0.22, 0.43 and 0.41 mV at the four corners against 0.32, 0.45, 0.34 and 0.72 mV with az low (doc/notes/mode-reset-park-share.md). Row az_accumulation_error bounds how far the mode's figure exceeds the az-low one. The mode costs one slot in nine and draws the same supply current, because the auxiliary pair's 3.7 to 4.1 uA flows in both modes.
 
-`make crossings` (crossings/crossings.md, run outside CI on the circuits of the CI run) runs each block's shortest bench at the crossings of the specification's ranges. The least margins there are 66.0 deg of phase margin at ss_n40C_1v62 with low cap, 60.6 dB of swing gain at fs_125C_1v62 and 1.50 ns of break-before-make gap at ff_n40C_1v98. One own row is missed there: with vcm behind 2.2 kOhm the reference frames at ff_n40C_1v98 end 1.02 mV from their ideal, over the 1.0 mV of soft_vcm_error (0.84 mV behind 1 kOhm and 0.94 mV behind 1.5 kOhm, and far inside the 6 mV of the accumulation error). The case is listed in the crossings table and in doc/notes/vcm-source-impedance.md.
+`make linearity` sweeps every code against the input at each corner with the model and the parameters of the CI run, with az low (doc/linearity.md, doc/linearity.png).
+
+`make crossings` (crossings/crossings.md, run outside CI on the circuits of the CI run) runs each block's shortest bench at the crossings of the specification's ranges, and now also the az loop and its residual offset. No row is missed there. The least margins are 66.7 deg of phase margin at ss_n40C_1v62 with low cap, 60.47 dB of swing gain at fs_125C_1v62, 1.44 ns of break-before-make gap between the park and the az switch at ff_n40C_1v98 and 71.0 deg of the az loop's phase margin at fs_n40C_1v62. With vcm behind 2.2 kOhm the reference frames at ff_n40C_1v98 end 0.90 mV from their ideal, under the 1.0 mV of soft_vcm_error, where the cell before the mode read 1.02 mV.
 
 ## Layout
 

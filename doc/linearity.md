@@ -2,11 +2,11 @@
 
 # Linearity from the model
 
-Every code from -7 to 7 on all eight taps, input from vcm - 0.2 V to vcm + 0.2 V in 5 mV steps, model parameters from CORNER/model_parameters.json under build/signoff/korrmac/spec/model. A point misses when the model's error exceeds the 6 mV of the accumulation error row.
+Every code from -7 to 7 on all eight taps, input from vcm - 0.2 V to vcm + 0.2 V in 5 mV steps, model parameters from CORNER/model_parameters.json under /work/ci-clone/build/signoff/korrmac/spec/model. A point misses when the model's error exceeds the 6 mV of the accumulation error row.
 
 | corner | largest error (mV) | at code | at vin (V) | points | missed |
 |---|---|---|---|---|---|
-| tt_027C_1v80 | +0.324 | -7 | 1.000 | 1215 | 0 |
-| ss_n40C_1v62 | -0.387 | -7 | 0.600 | 1215 | 0 |
-| ss_125C_1v62 | -0.249 | -7 | 0.600 | 1215 | 0 |
-| ff_125C_1v98 | +0.629 | -7 | 1.000 | 1215 | 0 |
+| tt_027C_1v80 | +0.300 | +7 | 0.600 | 1215 | 0 |
+| ss_n40C_1v62 | -0.438 | -7 | 0.600 | 1215 | 0 |
+| ss_125C_1v62 | -0.296 | -7 | 0.600 | 1215 | 0 |
+| ff_125C_1v98 | +0.618 | -7 | 1.000 | 1215 | 0 |

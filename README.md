@@ -55,7 +55,7 @@ The datasheet is doc/datasheet.rst. Sizes and their reasons are in doc/sizing.rs
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit b8ea619 held to 2 cores (2026-12-26, empty HOME, 5310 s), the circuits of this commit. `signoff run` gave SIGNOFF PASS for signoff/korrmac_core.toml, and for signoff/korrmac.toml every row was met except that signoff could not read row az_offset, whose residual offset of a few uV was printed in mV without being named in the bench's as_printed list (fixed in the next commit, the row's value 0.0019 mV is from that run's samples).
+The figures below are from `.ci/run` on a clean clone of commit 57c5b6f (2026-12-26, 8 cores, empty HOME, 1453 s), in which `signoff run` gave SIGNOFF PASS for signoff/korrmac.toml and signoff/korrmac_core.toml, with signoff/pending empty and every planted fault caught.
 
 Rows of the specification:
 
@@ -109,9 +109,9 @@ Rows of the project's own configuration:
 | drive_mode_decode | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic (az_mode=1) | met |
 | drive_mode_sequence | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic (az_mode=1) | met |
 | drive_mode_reset_state | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic (az_mode=1) | met |
-| fullscale_error | ≤ 1.0 mV |  |  |  |  |  | none | not run at tt_027C_1v80 |
+| fullscale_error | ≤ 1.0 mV |  | 0.0662 |  |  |  | extracted core, other blocks schematic | met |
 | frame_mismatch | ≤ 2 mV |  | 4.428 |  |  |  | extracted core, other blocks schematic (sigma of 16 samples) | stretch missed |
-| az_offset | ≤ 0.2 mV |  |  |  |  |  | none | not run at tt_027C_1v80 |
+| az_offset | ≤ 0.2 mV |  | 0.001857 |  |  |  | schematic (sigma of 40 samples) | met |
 | az_offset_mean | -0.1 to 0.1 mV |  | 0.003039 | 0.002931 | 0.003656 | 0.001626 | schematic | met |
 | az_settle | ≤ 10 % |  |  |  | 6.438 | 2.533 | extracted core, other blocks schematic (worst of 2 samples) | met |
 | az_pm | ≥ 60 deg |  | 86.91 | 75.56 | 84.19 | 86.89 | extracted core | met |

@@ -2,7 +2,7 @@
 
 # Linearity from the model
 
-Every code from -7 to 7 on all eight taps, input from vcm - 0.2 V to vcm + 0.2 V in 5 mV steps, model parameters from CORNER/model_parameters.json under /work/ci-clone/build/signoff/korrmac/spec/model. A point misses when the model's error exceeds the 6 mV of the accumulation error row.
+Every code from -7 to 7 on all eight taps, input from vcm - 0.2 V to vcm + 0.2 V in 5 mV steps, model parameters from CORNER/model_parameters.json under build/signoff/korrmac/spec/model. A point misses when the model's error exceeds the 6 mV of the accumulation error row.
 
 | corner | largest error (mV) | at code | at vin (V) | points | missed |
 |---|---|---|---|---|---|

@@ -194,7 +194,7 @@ The OTA offset is untrimmed with az low. It reaches vint once through the reset,
 
 With az high the loop cancels the offset in slot R and leaves the share ``model.az_residual_fraction`` of it, 2.0, 1.1, 5.7 and 2.2 % at the four corners. That share is what the loop's settling leaves in the 440 ns of p2e, and its time constant is about 150 ns at ss_125C_1v62, where the auxiliary pair's gm is lowest (row az_settle). The park is open when the summing node is released, so the park's term is gone, and the offset gain of the mode (``model.az_offset_gain``) is 0.064 at tt_027C_1v80. The loop's own residual without mismatch is at most 0.004 mV at every corner (row az_offset_mean), and its spread over 40 seeds on the OTA alone is 1.9 uV (row az_offset).
 
-``make mismatch`` runs the full-scale +0.4 V frame over 40 seeds at tt_027C_1v80 in both modes and records every seed in doc/mismatch.md. With the extracted core the spread of its error is 4.84 mV sigma with az low and 0.129 mV with az high. The model predicts 4.30 mV and 0.080 mV, its offset gains times the 1.251 mV offset sigma of the same seeds (row ota_offset), and leaves out the capacitors', switches' and latch's own mismatch, which sets most of the spread with az high. Around its own nominal error the model predicts that 83.7 % of parts stay within the 6 mV of the accumulation error at tt with az low (32 of the 40 seeds did) and 100.0 % with az high, where no seed ends more than 0.59 mV from its ideal. In CI, rows frame_mismatch and az_frame_mismatch repeat the frame over 16 seeds in each mode. The latch offset (2.5 mV sigma, row latch_offset) adds to the decision and not to vint, and is left out.
+``make mismatch`` runs the full-scale +0.4 V frame over 40 seeds at tt_027C_1v80 in both modes and records every seed in doc/mismatch.md. With the extracted core the spread of its error is 4.84 mV sigma with az low and 0.129 mV with az high. The model predicts 4.30 mV and 0.080 mV, its offset gains times the 1.251 mV offset sigma of the same seeds (row ota_offset), and leaves out the capacitors', switches' and latch's own mismatch, which sets most of the spread with az high. Around its own nominal error the model predicts that 83.7 % of parts stay within the 6 mV of the accumulation error at tt with az low (32 of the 40 seeds did) and 100.0 % with az high, where no seed ends more than 0.59 mV from its ideal. In CI, rows frame_mismatch and az_frame_mismatch repeat the frame over 16 seeds in each mode. The latch offset (2.5 mV sigma, row latch_offset) adds to the decision and not to vint, and is left out. The latch's trip point moves with vth, and the figures of row latch_trip hold at vth = 1.0 V only.
 
 Noise
 ~~~~~

@@ -101,12 +101,12 @@ def spec_table(title, rows, values, schematic, corners, with_core):
         shown, verdicts, missing = results.cells(row, found, corners)
         netlist = results.netlist_text(row, {netlist for _, netlist, _ in found.values()}, with_core)
         body.append([f"``{row['name']}``", results.limit_text(row), *shown,
-                     netlist + results.sample_note(found), results.status(row, verdicts, missing, set())])
+                     netlist + results.row_note(row, found), results.status(row, verdicts, missing, set())])
         if row["name"] in schematic:
             judged = row.get("corners", corners)
             found = {c: v for c, v in schematic[row["name"]].items() if c in judged}
             shown, verdicts, missing = results.cells(row, found, corners)
-            body.append(["schematic", "", *shown, "schematic" + results.sample_note(found),
+            body.append(["schematic", "", *shown, "schematic" + results.row_note(row, found),
                          results.status(row, verdicts, missing, set()) + " on the schematic"])
     return list_table(title, ["row", "limit", *corners, "netlist", "status"], body)
 

@@ -125,8 +125,15 @@ def status(row, verdicts, missing, pending):
     return kind + ("met" if all(verdicts) else "missed")
 
 
-def sample_note(found):
-    notes = sorted({note for _, _, note in found.values() if note})
+# the deck setting that a row's figure holds at only, though the row does not set it:
+# the latch's trip point follows its input common mode, and the latch deck holds vth at 1.0 V
+HELD_AT = {"latch_trip": "vth = 1.0 V"}
+
+
+def row_note(row, found):
+    """The setting the row's figure holds at, then its samples and bench parameters, in brackets."""
+    notes = [HELD_AT[row["name"]]] if row["name"] in HELD_AT else []
+    notes += sorted({note for _, _, note in found.values() if note})
     return f" ({'; '.join(notes)})" if notes else ""
 
 
@@ -137,7 +144,7 @@ def table(rows, values, schematic, corners, with_core=frozenset(), pending=froze
         found = values.get(row["name"], {})
         shown, verdicts, missing = cells(row, found, corners)
         netlist = netlist_text(row, {netlist for _, netlist, _ in found.values()}, with_core)
-        netlist += sample_note(found)
+        netlist += row_note(row, found)
         lines.append(f"| {row['name']} | {limit_text(row)} | {TARGETS.get(row['name'], '')} | "
                      + " | ".join(shown) + f" | {netlist} | {status(row, verdicts, missing, pending)} |")
         if row["name"] in schematic:
@@ -145,7 +152,7 @@ def table(rows, values, schematic, corners, with_core=frozenset(), pending=froze
             found = {c: v for c, v in schematic[row["name"]].items() if c in judged}
             shown, verdicts, missing = cells(row, found, corners)
             lines.append(f"| {row['name']}, schematic | | | " + " | ".join(shown)
-                         + f" | schematic{sample_note(found)} | {status(row, verdicts, missing, pending)} on the schematic |")
+                         + f" | schematic{row_note(row, found)} | {status(row, verdicts, missing, pending)} on the schematic |")
     return "\n".join(lines)
 
 

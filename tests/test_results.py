@@ -84,3 +84,16 @@ def test_row_with_a_bench_parameter_lands_in_its_corner(tmp_path):
     limited = dict(row("soft_vcm_error"), corners=["ff_125C_1v98"])
     text = results.table([limited], values, {}, CORNERS)
     assert "| 0.89 |" in text and "(vcm_source_ohm=3.3k)" in text and "| met |" in text
+
+
+def test_latch_trip_names_the_threshold_of_its_deck(tmp_path):
+    # the trip point follows vth, so its line names the threshold that the latch deck holds
+    deck = (results.ROOT / "benches" / "latch.sp").read_text()
+    assert ".param vth=1.0\n" in deck and results.HELD_AT["latch_trip"] == "vth = 1.0 V"
+    values = results.read_values(write_values(tmp_path / "values.csv", [
+        f"latch_trip,{corner},0.25,mV,schematic" for corner in CORNERS]))
+    assert "| schematic (vth = 1.0 V) | met |" in results.table([row("latch_trip")], values, {}, CORNERS)
+    schematic = {"latch_trip": values["latch_trip"]}
+    below = results.table([row("latch_trip")], values, schematic, CORNERS).splitlines()[-1]
+    assert below.startswith("| latch_trip, schematic |") and "| schematic (vth = 1.0 V) |" in below
+    assert "(vth = 1.0 V)" not in results.table([row("latch_offset")], values, {}, CORNERS)

@@ -95,7 +95,7 @@ Rows of the project's own configuration:
 | soft_vcm_sign_skew | ≤ 0.5 mV |  |  | 0.0469 |  | 0.0625 | extracted core, other blocks schematic (vcm_source_ohm=2.2k) | met |
 | soft_vcm_wake | ≤ 0 |  |  | 0 |  | 0 | extracted core, other blocks schematic (vcm_source_ohm=2.2k) | met |
 | output_swing_hot | ≥ 60 dB |  |  |  | 60.46 |  | schematic | met |
-| latch_trip | -3 to 3 mV |  | 0.25 | -0.25 | 0.25 | -0.25 | schematic | met |
+| latch_trip | -3 to 3 mV |  | 0.25 | -0.25 | 0.25 | -0.25 | schematic (vth = 1.0 V) | met |
 | latch_offset | ≤ 3 mV |  | 2.505 |  |  |  | schematic (sigma of 40 samples) | met |
 | bbm_reset | ≥ 1 ns |  | 2.296 | 3.927 | 3.52 | 1.68 | schematic | met |
 | bbm_top_plates | ≥ 1 ns |  | 9.705 | 9.503 | 9.608 | 9.753 | schematic | met |
